@@ -1,0 +1,3 @@
+cell flsl_inv_1
+inputs A
+pulldown A

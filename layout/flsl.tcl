@@ -1,0 +1,584 @@
+set flsl_root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $flsl_root tech template.tcl]
+source [file join $flsl_root cells sizing.tcl]
+source [file join $flsl_root scripts circuit.tcl]
+
+namespace eval flsl {
+    variable shapes {}
+    variable labels {}
+    variable width 0
+
+    # VERTICAL PLAN
+    # Every level follows from the template and the widths. The N and P bands hold
+    # the device strips. The route tracks above the P band and below the N band
+    # carry the rail-like nodes N_HD, N_HI (top) and N_LD, N_LI (bottom), the gap
+    # between the bands carries the outputs, and poly links join the gate columns
+    # of one input at four levels.
+    proc levels {} {
+        set r [dict create]
+        set rail [expr {$template::rail_width / 2.0}]
+        set wide [template::rule M1.e]
+        set space [template::rule M1.b]
+        set endcap [template::rule Gat.c]
+        dict set r rail_half $rail
+        dict set r bottom_track [list [expr {$rail + $wide}] [expr {$rail + $wide + 0.16}]]
+        dict set r n_base 1.055
+        dict set r p_base [lindex $template::pmos_activ_y 0]
+        dict set r gap_wire {1.575 1.785}
+        dict set r top_track {2.47 2.63}
+        dict set r pin_track {2.835 3.045}
+        dict set r pad_poly {2.79 3.09}
+        dict set r pad_cont {2.86 3.02}
+        dict set r link_top {3.43 3.56}
+        dict set r link_bottom {0.22 0.35}
+        dict set r link_low {0.53 0.66}
+        dict set r link_gap {1.715 1.845}
+        return $r
+    }
+
+    proc width_of {role} {
+        switch -glob -- $role {
+            PD_* {return $sizing::W_NL}
+            PU_* {return $sizing::W_PL}
+            H_*  {return $sizing::W_NH}
+            F_*  {return $sizing::W_PF}
+        }
+        error "unknown role $role"
+    }
+
+    # Gate centre to contact centre: Cnt.f beside a full-width device, Gat.d from
+    # the gate's end cap to the contact's Activ pad beside a narrow one.
+    proc gate_to_contact {w} {
+        set half_cont [expr {$template::cont_size / 2.0}]
+        set half_gate [expr {[template::rule Gat.a] / 2.0}]
+        if {$w >= 0.30 - 1e-9} {
+            return [expr {$half_cont + [template::rule Cnt.f] + $half_gate}]
+        }
+        return [expr {$half_cont + [template::rule Cnt.c] + [template::rule Gat.d] + $half_gate}]
+    }
+
+    proc on_grid {x} {
+        return [expr {round($x / 0.005) * 0.005}]
+    }
+
+    proc add {layer x1 y1 x2 y2 {net ""}} {
+        variable shapes
+        lappend shapes [list $layer [on_grid $x1] [on_grid $y1] [on_grid $x2] [on_grid $y2] $net]
+    }
+
+    # STRIPS
+    # A strip is the left-to-right list of a network's terminals and gates:
+    # {c NET} contacted node, {u NET} node between series gates, {g INPUT} gate.
+    proc strip {network {mid lower} {flip 0}} {
+        set tree [dict get $network tree]
+        set upper [dict get $network upper]
+        set lower [dict get $network lower]
+        set role [dict get $network role]
+        if {[llength $tree] == 1} {
+            set items [list [list c $upper] [list g $tree] [list c $lower]]
+        } else {
+            set kind [lindex $tree 0]
+            set members [lrange $tree 1 end]
+            foreach member $members {
+                if {[llength $member] != 1} {
+                    error "$role: nested networks are not drawn by this generator yet"
+                }
+            }
+            if {$kind eq "series"} {
+                set items [list [list c $upper]]
+                set k 0
+                foreach member $members {
+                    if {$k > 0} {lappend items [list u ${role}_$k]}
+                    lappend items [list g $member]
+                    incr k
+                }
+                lappend items [list c $lower]
+            } else {
+                if {$mid eq "lower"} {
+                    set outer $upper
+                    set inner $lower
+                } else {
+                    set outer $lower
+                    set inner $upper
+                }
+                set items [list [list c $outer]]
+                set k 0
+                foreach member $members {
+                    lappend items [list g $member]
+                    lappend items [list c [expr {$k % 2 == 0 ? $inner : $outer}]]
+                    incr k
+                }
+            }
+        }
+        if {$flip} {
+            set items [lreverse $items]
+        }
+        return $items
+    }
+
+    proc gates {items} {
+        set result {}
+        foreach item $items {
+            if {[lindex $item 0] eq "g"} {lappend result [lindex $item 1]}
+        }
+        return $result
+    }
+
+    # GROUPS
+    # A group is one network in one band, or a pull-down and pull-up pair that
+    # share their gate columns as in a CMOS gate.
+    proc build_group {networks spec} {
+        set group [dict create roles {} strips {}]
+        foreach part $spec {
+            set role [lindex $part 0]
+            set options [lrange $part 1 end]
+            set mid lower
+            set flip 0
+            foreach option $options {
+                switch -- $option {
+                    flip {set flip 1}
+                    mid_upper {set mid upper}
+                    mid_lower {set mid lower}
+                    default {error "$role: unknown option $option"}
+                }
+            }
+            set network [dict get $networks $role]
+            set type [dict get $network type]
+            set band [expr {$type eq "nmos" ? "n" : "p"}]
+            if {[dict exists $group strips $band]} {
+                error "two networks in the $band band of one group"
+            }
+            dict set group strips $band [dict create role $role type $type \
+                w [width_of $role] items [strip $network $mid $flip]]
+            dict lappend group roles $role
+        }
+        set orders {}
+        dict for {band strip} [dict get $group strips] {
+            lappend orders [gates [dict get $strip items]]
+        }
+        if {[llength $orders] == 2 && [lindex $orders 0] ne [lindex $orders 1]} {
+            error "[dict get $group roles]: gate orders differ ([lindex $orders 0] / [lindex $orders 1])"
+        }
+        dict set group gates [lindex $orders 0]
+        return $group
+    }
+
+    # Slot positions relative to the group's first contact.
+    proc place_group {group} {
+        set strips [dict values [dict get $group strips]]
+        set count [llength [dict get [lindex $strips 0] items]]
+        set xs [list 0.0]
+        set x 0.0
+        for {set i 1} {$i < $count} {incr i} {
+            set step 0.0
+            foreach s $strips {
+                set a [lindex [dict get $s items] [expr {$i - 1}]]
+                set b [lindex [dict get $s items] $i]
+                set node [expr {[lindex $a 0] eq "g" ? $b : $a}]
+                if {[lindex $node 0] eq "c"} {
+                    set step [expr {max($step, [gate_to_contact [dict get $s w]])}]
+                } else {
+                    set step [expr {max($step, ([template::rule Gat.a] + [template::rule Gat.b]) / 2.0)}]
+                }
+            }
+            set x [on_grid [expr {$x + $step}]]
+            lappend xs $x
+        }
+        dict set group xs $xs
+        return $group
+    }
+
+    # CELL
+    # plan keys: groups (list of group specs), gaps (extra space before a group),
+    # targets (extra stem targets of a contact), links (input -> level),
+    # pads (input -> {group column}).
+    proc layout {cell plan} {
+        variable shapes
+        variable labels
+        variable width
+        set shapes {}
+        set labels {}
+        set circuit [circuit::read [file join $::flsl_root cells $cell.tcl]]
+        set networks [dict create]
+        foreach n [circuit::networks $circuit] {
+            dict set networks [dict get $n role] $n
+        }
+        set lv [levels]
+
+        # groups and x positions
+        set groups {}
+        foreach spec [dict get $plan groups] {
+            lappend groups [place_group [build_group $networks $spec]]
+        }
+        set extra [expr {[dict exists $plan gaps] ? [dict get $plan gaps] : {}}]
+        set x 0.26
+        set placed {}
+        set index 0
+        foreach group $groups {
+            if {$index > 0} {
+                set previous [lindex $placed end]
+                set shared 0
+                foreach band [dict keys [dict get $group strips]] {
+                    if {[dict exists $previous strips $band]} {set shared 1}
+                }
+                set space [expr {$shared ? 0.51 : 0.39}]
+                set x [expr {[lindex [dict get $previous abs] end] + $space}]
+            }
+            if {[dict exists $extra $index]} {
+                set x [expr {$x + [dict get $extra $index]}]
+            }
+            set abs {}
+            foreach rel [dict get $group xs] {
+                lappend abs [on_grid [expr {$x + $rel}]]
+            }
+            dict set group abs $abs
+            lappend placed $group
+            incr index
+        }
+        set right [expr {[lindex [dict get [lindex $placed end] abs] end] + 0.26}]
+        set sites [expr {int(ceil(($right - 1e-6) / $template::site_width))}]
+        set width [on_grid [expr {$sites * $template::site_width}]]
+
+        set nb [dict get $lv n_base]
+        set pb [dict get $lv p_base]
+
+        # columns: input -> list of {x ylo yhi}
+        set columns {}
+        set stems {}
+        set gindex 0
+        foreach group $placed {
+            set abs [dict get $group abs]
+            dict for {band s} [dict get $group strips] {
+                set base [expr {$band eq "n" ? $nb : $pb}]
+                set w [dict get $s w]
+                set items [dict get $s items]
+                set diff [expr {$band eq "n" ? "ndiff" : "pdiff"}]
+                set fet [expr {$band eq "n" ? "nmos" : "pmos"}]
+                set cont [expr {$band eq "n" ? "ndc" : "pdc"}]
+                set first [lindex $abs 0]
+                set last [lindex $abs end]
+                set tall [expr {max($w, 0.30)}]
+                if {$w >= 0.30 - 1e-9} {
+                    add $diff [expr {$first - 0.15}] $base [expr {$last + 0.15}] [expr {$base + $w}]
+                } else {
+                    add $diff $first $base $last [expr {$base + $w}]
+                }
+                set i 0
+                foreach item $items {
+                    set xi [lindex $abs $i]
+                    lassign $item kind name
+                    if {$kind eq "c"} {
+                        if {$w < 0.30 - 1e-9} {
+                            add $diff [expr {$xi - 0.15}] $base [expr {$xi + 0.15}] [expr {$base + $tall}]
+                        }
+                        add $cont [expr {$xi - 0.08}] [expr {$base + 0.07}] [expr {$xi + 0.08}] [expr {$base + 0.23}] $name
+                        add metal1 [expr {$xi - 0.13}] [expr {$base + 0.07}] [expr {$xi + 0.13}] [expr {$base + 0.23}] $name
+                        set key [list $gindex $band $i]
+                        set targets [default_targets $name]
+                        if {[dict exists $plan targets] && [dict exists [dict get $plan targets] $key]} {
+                            set targets [dict get $plan targets $key]
+                        }
+                        foreach target $targets {
+                            lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}]]
+                        }
+                    } elseif {$kind eq "g"} {
+                        add $fet [expr {$xi - 0.065}] $base [expr {$xi + 0.065}] [expr {$base + $w}] $name
+                        dict lappend columns $name [list $xi [expr {$base - 0.18}] [expr {$base + $w + 0.18}] $gindex [expr {[lsearch -exact [dict get $group gates] $name]}]]
+                    }
+                    incr i
+                }
+            }
+            incr gindex
+        }
+        set columns [merge_columns $columns]
+
+        # metal stems, tracks and output wires
+        set tracks [dict create]
+        foreach stem $stems {
+            lassign $stem net target xi band c0 c1
+            switch -- $target {
+                top    {set y0 $c0; set y1 [lindex [dict get $lv top_track] 1]; dict lappend tracks [list top $net] $xi}
+                bottom {set y0 [lindex [dict get $lv bottom_track] 0]; set y1 $c1; dict lappend tracks [list bottom $net] $xi}
+                vdd    {set y0 $c0; set y1 $template::row_height}
+                vss    {set y0 0.0; set y1 $c1}
+                gap {
+                    lassign [dict get $lv gap_wire] g0 g1
+                    if {$band eq "n"} {set y0 $c0; set y1 $g1} else {set y0 $g0; set y1 $c1}
+                    dict lappend tracks [list gap $net] $xi
+                }
+                default {error "unknown stem target $target"}
+            }
+            add metal1 [expr {$xi - 0.08}] $y0 [expr {$xi + 0.08}] $y1 $net
+        }
+        dict for {key xs} $tracks {
+            lassign $key track net
+            set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.08}]
+            set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.08}]
+            if {$track eq "gap"} {
+                lassign [dict get $lv gap_wire] y0 y1
+                lassign [access_span $x0 $x1 [expr {($y0 + $y1) / 2.0}]] x0 x1
+                add metal1 $x0 $y0 $x1 $y1 $net
+                lappend labels [list $net $x0 $y0 $x1 $y1]
+            } elseif {$x1 - $x0 > 0.17} {
+                lassign [dict get $lv ${track}_track] y0 y1
+                add metal1 $x0 $y0 $x1 $y1 $net
+            }
+        }
+
+        # rails and taps
+        set rh [dict get $lv rail_half]
+        add metal1 0 -$rh $width $rh VSS
+        add metal1 0 [expr {$template::row_height - $rh}] $width [expr {$template::row_height + $rh}] VDD
+        lappend labels [list VSS 0 -$rh $width $rh] [list VDD 0 [expr {$template::row_height - $rh}] $width [expr {$template::row_height + $rh}]]
+        set th [expr {$template::tap_height / 2.0}]
+        add psd 0 -$th $width $th
+        add nsd 0 [expr {$template::row_height - $th}] $width [expr {$template::row_height + $th}]
+        for {set k 0} {$k < $sites} {incr k} {
+            set cx [expr {$template::tap_cont_x0 + $k * $template::site_width}]
+            add psc [expr {$cx - 0.08}] -0.08 [expr {$cx + 0.08}] 0.08 VSS
+            add nsc [expr {$cx - 0.08}] [expr {$template::row_height - 0.08}] [expr {$cx + 0.08}] [expr {$template::row_height + 0.08}] VDD
+        }
+        lassign $template::nwell_y n0 n1
+        add nwell -$template::nwell_overhang $n0 [expr {$width + $template::nwell_overhang}] $n1
+
+        # poly: columns, links and pin pads
+        set links [dict get $plan links]
+        set pads [dict get $plan pads]
+        set spans [dict create]
+        dict for {input cols} $columns {
+            if {![dict exists $links $input]} {error "$cell: input $input has no link level"}
+            set level [dict get $links $input]
+            lassign [dict get $lv link_$level] l0 l1
+            foreach col $cols {
+                lassign $col xi ylo yhi gi ci
+                set ylo [expr {min($ylo, $l0)}]
+                set yhi [expr {max($yhi, $l1)}]
+                if {[dict exists $pads $input] && [dict get $pads $input] eq [list $gi $ci]} {
+                    set yhi [expr {max($yhi, [lindex [dict get $lv pad_poly] 1])}]
+                }
+                add poly [expr {$xi - 0.065}] $ylo [expr {$xi + 0.065}] $yhi $input
+                dict lappend spans $input $xi
+            }
+            set xs [dict get $spans $input]
+            add poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] $l0 [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] $l1 $input
+        }
+        dict for {input where} $pads {
+            set xi ""
+            foreach col [dict get $columns $input] {
+                if {[list [lindex $col 3] [lindex $col 4]] eq $where} {set xi [lindex $col 0]}
+            }
+            if {$xi eq ""} {error "$cell: no column $where for the pad of $input"}
+            lassign [dict get $lv pad_poly] p0 p1
+            lassign [dict get $lv pad_cont] c0 c1
+            lassign [dict get $lv pin_track] b0 b1
+            add poly [expr {$xi - 0.15}] $p0 [expr {$xi + 0.15}] $p1 $input
+            add pc [expr {$xi - 0.08}] $c0 [expr {$xi + 0.08}] $c1 $input
+            lassign [access_span [expr {$xi - 0.13}] [expr {$xi + 0.13}] [expr {($b0 + $b1) / 2.0}]] x0 x1
+            add metal1 $x0 $b0 $x1 $b1 $input
+            lappend labels [list $input $x0 $b0 $x1 $b1]
+        }
+        set problems [check]
+        if {[llength $problems]} {
+            error "$cell: layout plan breaks rules:\n[join $problems \n]"
+        }
+        return $width
+    }
+
+    proc default_targets {net} {
+        switch -- $net {
+            N_HD - N_HI {return top}
+            N_LD - N_LI {return bottom}
+            VDD {return vdd}
+            VSS {return vss}
+            default {return gap}
+        }
+    }
+
+    proc merge_columns {columns} {
+        set result [dict create]
+        dict for {input cols} $columns {
+            set merged [dict create]
+            foreach col $cols {
+                lassign $col xi ylo yhi gi ci
+                set key [list $gi $ci]
+                if {[dict exists $merged $key]} {
+                    lassign [dict get $merged $key] x0 a b
+                    dict set merged $key [list $xi [expr {min($a, $ylo)}] [expr {max($b, $yhi)}] $gi $ci]
+                } else {
+                    dict set merged $key $col
+                }
+            }
+            dict set result $input [dict values $merged]
+        }
+        return $result
+    }
+
+    # Smallest span around x0..x1 that holds two Metal1 access points at height y.
+    proc access_span {x0 x1 y} {
+        set pitch $template::m2_pitch
+        set reach [expr {$template::via1_size / 2.0 + $template::via1_end}]
+        set best ""
+        set k0 [expr {int(floor($x0 / $pitch)) - 1}]
+        for {set k $k0} {$k <= $k0 + 4} {incr k} {
+            if {$k < 1} continue
+            set a [expr {min($x0, $k * $pitch - $reach)}]
+            set b [expr {max($x1, ($k + 1) * $pitch + $reach)}]
+            if {$best eq "" || $b - $a < [lindex $best 1] - [lindex $best 0] - 1e-9} {
+                set best [list $a $b]
+            }
+        }
+        return $best
+    }
+
+    # RULE CHECK OF THE PLAN
+    # Spacing between shapes of different nets, as drawn, before Magic sees them.
+    proc gap {a b} {
+        lassign $a l ax0 ay0 ax1 ay1
+        lassign $b l bx0 by0 bx1 by1
+        set dx [expr {max(0.0, max($bx0 - $ax1, $ax0 - $bx1))}]
+        set dy [expr {max(0.0, max($by0 - $ay1, $ay0 - $by1))}]
+        return [expr {hypot($dx, $dy)}]
+    }
+
+    proc line_width {s} {
+        lassign $s l x0 y0 x1 y1
+        return [expr {min($x1 - $x0, $y1 - $y0)}]
+    }
+
+    proc check {} {
+        variable shapes
+        set problems {}
+        set metal {}
+        set poly {}
+        set activ {}
+        foreach s $shapes {
+            switch -- [lindex $s 0] {
+                metal1 {lappend metal $s}
+                poly - pc {lappend poly $s}
+                ndiff - pdiff - psd - nsd {lappend activ $s}
+            }
+        }
+        set n [llength $metal]
+        for {set i 0} {$i < $n} {incr i} {
+            set a [lindex $metal $i]
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set b [lindex $metal $j]
+                if {[lindex $a 5] eq [lindex $b 5]} continue
+                set limit [template::rule M1.b]
+                if {[lindex $a 5] in {VDD VSS} || [lindex $b 5] in {VDD VSS}} {
+                    if {[line_width $a] > 0.3 || [line_width $b] > 0.3} {
+                        set limit [template::rule M1.e]
+                    }
+                }
+                set d [gap $a $b]
+                if {$d < $limit - 1e-6} {
+                    lappend problems "M1 [lindex $a 5]/[lindex $b 5] [format %.3f $d] < $limit: $a | $b"
+                }
+            }
+        }
+        set n [llength $poly]
+        for {set i 0} {$i < $n} {incr i} {
+            set a [lindex $poly $i]
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set b [lindex $poly $j]
+                if {[lindex $a 5] eq [lindex $b 5]} continue
+                set d [gap $a $b]
+                if {$d < [template::rule Gat.b] - 1e-6} {
+                    lappend problems "GatPoly [lindex $a 5]/[lindex $b 5] [format %.3f $d]: $a | $b"
+                }
+            }
+        }
+        # poly that gates nothing keeps Gat.d from every Activ, a poly contact Cnt.e,
+        # and poly over Activ is a drawn transistor of the same input
+        set fets {}
+        foreach s $shapes {
+            if {[lindex $s 0] in {nmos pmos}} {lappend fets $s}
+        }
+        foreach p $poly {
+            foreach a $activ {
+                set d [gap $p $a]
+                if {$d == 0} {
+                    lassign $p l px0 py0 px1 py1 input
+                    lassign $a l ax0 ay0 ax1 ay1
+                    set ix0 [expr {max($px0, $ax0)}]; set ix1 [expr {min($px1, $ax1)}]
+                    set iy0 [expr {max($py0, $ay0)}]; set iy1 [expr {min($py1, $ay1)}]
+                    if {$ix1 - $ix0 < 1e-6 || $iy1 - $iy0 < 1e-6} continue
+                    set covered 0
+                    foreach f $fets {
+                        lassign $f l fx0 fy0 fx1 fy1 fin
+                        if {$fin eq $input && $fx0 <= $ix0 + 1e-6 && $fx1 >= $ix1 - 1e-6 && $fy0 <= $iy0 + 1e-6 && $fy1 >= $iy1 - 1e-6} {set covered 1}
+                    }
+                    if {!$covered} {lappend problems "poly $input crosses Activ outside a gate: $p | $a"}
+                } else {
+                    set limit [expr {[lindex $p 0] eq "pc" ? [template::rule Cnt.e] : [template::rule Gat.d]}]
+                    if {$d < $limit - 1e-6} {
+                        lappend problems "[lindex $p 0] [lindex $p 5] to Activ [format %.3f $d]: $p | $a"
+                    }
+                }
+            }
+        }
+        return $problems
+    }
+
+    # MAGIC
+    proc draw {cell} {
+        variable shapes
+        variable labels
+        variable width
+        set order {nwell poly ndiff pdiff psd nsd nmos pmos ndc pdc pc psc nsc metal1}
+        foreach layer $order {
+            foreach s $shapes {
+                lassign $s l x1 y1 x2 y2
+                if {$l ne $layer} continue
+                magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+                magic::paint $l
+            }
+        }
+        set circuit [circuit::read [file join $::flsl_root cells $cell.tcl]]
+        set index 1
+        set inputs [dict get $circuit inputs]
+        foreach pin [circuit::ports $circuit] {
+            set found ""
+            foreach l $labels {
+                if {[lindex $l 0] eq $pin} {set found $l; break}
+            }
+            if {$found eq ""} {error "$cell: port $pin has no pin shape"}
+            lassign $found name x1 y1 x2 y2
+            magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+            magic::label $pin FreeSans 0.1 0 0 0 c metal1
+            magic::port make $index
+            switch -- $pin {
+                VDD {magic::port class inout; magic::port use power; magic::port shape abutment}
+                VSS {magic::port class inout; magic::port use ground; magic::port shape abutment}
+                Y - Y_N {magic::port class output; magic::port use signal}
+                default {magic::port class input; magic::port use signal}
+            }
+            incr index
+        }
+        magic::property LEFclass CORE
+        magic::property LEFsite $template::site_name
+        magic::property LEFsymmetry "X Y"
+        magic::property FIXED_BBOX [format "0 0 %.3f %.3f" $width $template::row_height]
+    }
+}
+
+# BUILD
+# Inside Magic the layout is painted and written as GDS, LEF and .mag under
+# build/; in a plain Tcl shell only the geometry and its rule check run.
+proc flsl::build {cell plan} {
+    set width [flsl::layout $cell $plan]
+    if {[info commands ::magic::box] eq "" && [info commands ::box] eq ""} {
+        return $width
+    }
+    set out [expr {[info exists ::env(FLSL_BUILD)] ? $::env(FLSL_BUILD) : [file join $::flsl_root build]}]
+    foreach sub {mag gds lef} {file mkdir [file join $out $sub]}
+    magic::drc off
+    magic::snap internal
+    magic::cellname rename (UNNAMED) $cell
+    flsl::draw $cell
+    cd [file join $out mag]
+    magic::save $cell
+    magic::gds write [file join $out gds $cell.gds]
+    magic::lef write [file join $out lef $cell.lef]
+    return $width
+}

@@ -1,0 +1,3 @@
+cell duplicate_input
+inputs A B A
+pulldown {series A B}

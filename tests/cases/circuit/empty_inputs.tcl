@@ -1,0 +1,3 @@
+cell empty_inputs
+inputs
+pulldown A

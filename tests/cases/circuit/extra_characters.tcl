@@ -1,0 +1,3 @@
+cell extra_characters
+inputs A B
+pulldown {series A B}x

@@ -1,0 +1,3 @@
+cell garbled
+inputs A B
+pulldown {series A B

@@ -1,0 +1,4 @@
+cell given_twice
+inputs A
+pulldown A
+inputs A

@@ -1,0 +1,2 @@
+cell missing_pulldown
+inputs A

@@ -1,0 +1,3 @@
+cell one_member_parallel
+inputs A B
+pulldown {series {parallel A} B}

@@ -1,0 +1,3 @@
+cell one_member_series
+inputs A
+pulldown {series A}

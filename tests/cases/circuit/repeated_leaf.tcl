@@ -1,0 +1,3 @@
+cell repeated_leaf
+inputs A B
+pulldown {parallel {series A B} A}

@@ -1,0 +1,3 @@
+cell unknown_keyword
+inputs A B
+pulldown {chain A B}

@@ -1,0 +1,3 @@
+cell unknown_leaf
+inputs A B
+pulldown {series A C}

@@ -1,0 +1,3 @@
+cell unused_input
+inputs A B
+pulldown A
