@@ -18,14 +18,14 @@ namespace eval flsl {
         set r [dict create]
         set rail [expr {$template::rail_width / 2.0}]
         set wide [template::rule M1.e]
-        set space [template::rule M1.b]
-        set endcap [template::rule Gat.c]
         dict set r rail_half $rail
         dict set r bottom_track [list [expr {$rail + $wide}] [expr {$rail + $wide + 0.16}]]
         dict set r n_base 1.055
-        dict set r p_base [lindex $template::pmos_activ_y 0]
+        dict set r p_base 2.075
         dict set r gap_wire {1.575 1.785}
-        dict set r top_track {2.47 2.63}
+        dict set r gap_low_track {1.465 1.625}
+        dict set r gap_high_track {1.805 1.965}
+        dict set r top_track {2.485 2.645}
         dict set r pin_track {2.835 3.045}
         dict set r pad_poly {2.79 3.09}
         dict set r pad_cont {2.86 3.02}
@@ -33,6 +33,7 @@ namespace eval flsl {
         dict set r link_bottom {0.22 0.35}
         dict set r link_low {0.53 0.66}
         dict set r link_gap {1.715 1.845}
+        dict set r link_gaplow {1.585 1.715}
         return $r
     }
 
@@ -116,6 +117,58 @@ namespace eval flsl {
         return $items
     }
 
+    # A strip from an explicit gate order: the devices are walked from a start
+    # terminal, each gate taking the strip to its device's other terminal. A node
+    # inside the network that the strip meets once needs no contact.
+    proc strip_ordered {network devices order {start ""}} {
+        set role [dict get $network role]
+        set ends [list [dict get $network upper] [dict get $network lower]]
+        if {[llength $order] != [llength $devices]} {
+            error "$role: the order names [llength $order] gates, the network has [llength $devices]"
+        }
+        set by_gate [dict create]
+        foreach device $devices {
+            dict set by_gate [dict get $device gate] [list [dict get $device drain] [dict get $device source]]
+        }
+        set first [lindex $order 0]
+        if {![dict exists $by_gate $first]} {error "$role: no device with gate $first"}
+        set candidates [expr {$start ne "" ? [list $start] : [dict get $by_gate $first]}]
+        set path ""
+        foreach node $candidates {
+            set nodes [list $node]
+            set ok 1
+            foreach gate $order {
+                if {![dict exists $by_gate $gate]} {error "$role: no device with gate $gate"}
+                lassign [dict get $by_gate $gate] a b
+                if {$node eq $a} {
+                    set node $b
+                } elseif {$node eq $b} {
+                    set node $a
+                } else {
+                    set ok 0
+                    break
+                }
+                lappend nodes $node
+            }
+            if {$ok} {
+                set path $nodes
+                break
+            }
+        }
+        if {$path eq ""} {error "$role: gates $order do not form a path through the network"}
+        set items {}
+        foreach node $path gate [concat $order {{}}] {
+            set count [llength [lsearch -all -exact $path $node]]
+            if {$node ni $ends && $count == 1} {
+                lappend items [list u $node]
+            } else {
+                lappend items [list c $node]
+            }
+            if {$gate ne ""} {lappend items [list g $gate]}
+        }
+        return $items
+    }
+
     proc gates {items} {
         set result {}
         foreach item $items {
@@ -127,18 +180,23 @@ namespace eval flsl {
     # GROUPS
     # A group is one network in one band, or a pull-down and pull-up pair that
     # share their gate columns as in a CMOS gate.
-    proc build_group {networks spec} {
+    proc build_group {networks devices spec} {
         set group [dict create roles {} strips {}]
         foreach part $spec {
             set role [lindex $part 0]
             set options [lrange $part 1 end]
             set mid lower
             set flip 0
-            foreach option $options {
+            set order {}
+            set start ""
+            for {set k 0} {$k < [llength $options]} {incr k} {
+                set option [lindex $options $k]
                 switch -- $option {
                     flip {set flip 1}
                     mid_upper {set mid upper}
                     mid_lower {set mid lower}
+                    order {set order [lindex $options [incr k]]}
+                    start {set start [lindex $options [incr k]]}
                     default {error "$role: unknown option $option"}
                 }
             }
@@ -148,8 +206,14 @@ namespace eval flsl {
             if {[dict exists $group strips $band]} {
                 error "two networks in the $band band of one group"
             }
+            if {[llength $order]} {
+                set items [strip_ordered $network [dict get $devices $role] $order $start]
+                if {$flip} {set items [lreverse $items]}
+            } else {
+                set items [strip $network $mid $flip]
+            }
             dict set group strips $band [dict create role $role type $type \
-                w [width_of $role] items [strip $network $mid $flip]]
+                w [width_of $role] items $items]
             dict lappend group roles $role
         }
         set orders {}
@@ -189,9 +253,13 @@ namespace eval flsl {
     }
 
     # CELL
-    # plan keys: groups (list of group specs), gaps (extra space before a group),
-    # targets (extra stem targets of a contact), links (input -> level),
-    # pads (input -> {group column}).
+    # Plan keys: groups (group specs, left to right), inputs (the plan's names for
+    # the leaves of the pull-down tree, in order; the circuit file decides which
+    # input sits at each leaf), gaps (extra space before a group), targets (stem
+    # targets of a contact other than its net's default), wide (contacts whose
+    # stem is a 0.21 um pin stem), links (input -> levels, each for all columns or
+    # for listed {group column} pairs) and pads (input -> {group column} pairs that
+    # get a poly contact under the input's Metal1 pin).
     proc layout {cell plan} {
         variable shapes
         variable labels
@@ -203,14 +271,20 @@ namespace eval flsl {
         foreach n [circuit::networks $circuit] {
             dict set networks [dict get $n role] $n
         }
+        set devices [dict create]
+        foreach d [circuit::devices $circuit] {
+            regexp {^X([A-Z]+_[DI])_} [dict get $d name] -> role
+            dict lappend devices $role $d
+        }
+        set plan [rename_plan $plan [leaf_map $circuit $plan]]
         set lv [levels]
 
         # groups and x positions
         set groups {}
         foreach spec [dict get $plan groups] {
-            lappend groups [place_group [build_group $networks $spec]]
+            lappend groups [place_group [build_group $networks $devices $spec]]
         }
-        set extra [expr {[dict exists $plan gaps] ? [dict get $plan gaps] : {}}]
+        set extra [plan_value $plan gaps]
         set x 0.26
         set placed {}
         set index 0
@@ -241,8 +315,11 @@ namespace eval flsl {
 
         set nb [dict get $lv n_base]
         set pb [dict get $lv p_base]
+        set top_limit [lindex $template::nmos_activ_y 1]
+        set targets_of [plan_value $plan targets]
+        set wide [plan_value $plan wide]
 
-        # columns: input -> list of {x ylo yhi}
+        # devices, contacts and gate columns
         set columns {}
         set stems {}
         set gindex 0
@@ -251,19 +328,23 @@ namespace eval flsl {
             dict for {band s} [dict get $group strips] {
                 set base [expr {$band eq "n" ? $nb : $pb}]
                 set w [dict get $s w]
+                set tall [expr {max($w, 0.30)}]
+                if {$band eq "n" && $base + $tall > $top_limit + 1e-9} {
+                    error "$cell: [dict get $s role] is $w um wide, the N band ends at $top_limit um"
+                }
                 set items [dict get $s items]
                 set diff [expr {$band eq "n" ? "ndiff" : "pdiff"}]
                 set fet [expr {$band eq "n" ? "nmos" : "pmos"}]
                 set cont [expr {$band eq "n" ? "ndc" : "pdc"}]
                 set first [lindex $abs 0]
                 set last [lindex $abs end]
-                set tall [expr {max($w, 0.30)}]
                 if {$w >= 0.30 - 1e-9} {
                     add $diff [expr {$first - 0.15}] $base [expr {$last + 0.15}] [expr {$base + $w}]
                 } else {
                     add $diff $first $base $last [expr {$base + $w}]
                 }
                 set i 0
+                set column 0
                 foreach item $items {
                     set xi [lindex $abs $i]
                     lassign $item kind name
@@ -275,15 +356,18 @@ namespace eval flsl {
                         add metal1 [expr {$xi - 0.13}] [expr {$base + 0.07}] [expr {$xi + 0.13}] [expr {$base + 0.23}] $name
                         set key [list $gindex $band $i]
                         set targets [default_targets $name]
-                        if {[dict exists $plan targets] && [dict exists [dict get $plan targets] $key]} {
-                            set targets [dict get $plan targets $key]
+                        if {[dict exists $targets_of $key]} {
+                            set targets [dict get $targets_of $key]
                         }
+                        set half [expr {$key in $wide ? 0.105 : 0.08}]
                         foreach target $targets {
-                            lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}]]
+                            lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half]
                         }
                     } elseif {$kind eq "g"} {
                         add $fet [expr {$xi - 0.065}] $base [expr {$xi + 0.065}] [expr {$base + $w}] $name
-                        dict lappend columns $name [list $xi [expr {$base - 0.18}] [expr {$base + $w + 0.18}] $gindex [expr {[lsearch -exact [dict get $group gates] $name]}]]
+                        dict lappend columns $name [list $xi [expr {$base - [template::rule Gat.c]}] \
+                            [expr {$base + $w + [template::rule Gat.c]}] $gindex $column]
+                        incr column
                     }
                     incr i
                 }
@@ -295,20 +379,28 @@ namespace eval flsl {
         # metal stems, tracks and output wires
         set tracks [dict create]
         foreach stem $stems {
-            lassign $stem net target xi band c0 c1
+            lassign $stem net target xi band c0 c1 half
             switch -- $target {
-                top    {set y0 $c0; set y1 [lindex [dict get $lv top_track] 1]; dict lappend tracks [list top $net] $xi}
-                bottom {set y0 [lindex [dict get $lv bottom_track] 0]; set y1 $c1; dict lappend tracks [list bottom $net] $xi}
+                top    {set y0 $c0; set y1 [lindex [dict get $lv top_track] 1]}
+                bottom {set y0 [lindex [dict get $lv bottom_track] 0]; set y1 $c1}
                 vdd    {set y0 $c0; set y1 $template::row_height}
                 vss    {set y0 0.0; set y1 $c1}
-                gap {
-                    lassign [dict get $lv gap_wire] g0 g1
+                gap - gap_low - gap_high {
+                    lassign [dict get $lv [expr {$target eq "gap" ? "gap_wire" : "${target}_track"}]] g0 g1
                     if {$band eq "n"} {set y0 $c0; set y1 $g1} else {set y0 $g0; set y1 $c1}
-                    dict lappend tracks [list gap $net] $xi
                 }
-                default {error "unknown stem target $target"}
+                default {error "$cell: unknown stem target $target"}
             }
-            add metal1 [expr {$xi - 0.08}] $y0 [expr {$xi + 0.08}] $y1 $net
+            if {$half > 0.08} {
+                # a pin stem reaches the Metal1 grid lines beside its ends
+                set y0 [expr {min($y0, $c0 - 0.01)}]
+                set y1 [expr {max($y1, $c1 + 0.01)}]
+                lappend labels [list $net [expr {$xi - $half}] $y0 [expr {$xi + $half}] $y1]
+            }
+            add metal1 [expr {$xi - $half}] $y0 [expr {$xi + $half}] $y1 $net
+            if {$target ni {vdd vss}} {
+                dict lappend tracks [list $target $net] $xi
+            }
         }
         dict for {key xs} $tracks {
             lassign $key track net
@@ -318,7 +410,7 @@ namespace eval flsl {
                 lassign [dict get $lv gap_wire] y0 y1
                 lassign [access_span $x0 $x1 [expr {($y0 + $y1) / 2.0}]] x0 x1
                 add metal1 $x0 $y0 $x1 $y1 $net
-                lappend labels [list $net $x0 $y0 $x1 $y1]
+                set labels [linsert $labels 0 [list $net $x0 $y0 $x1 $y1]]
             } elseif {$x1 - $x0 > 0.17} {
                 lassign [dict get $lv ${track}_track] y0 y1
                 add metal1 $x0 $y0 $x1 $y1 $net
@@ -342,46 +434,160 @@ namespace eval flsl {
         add nwell -$template::nwell_overhang $n0 [expr {$width + $template::nwell_overhang}] $n1
 
         # poly: columns, links and pin pads
-        set links [dict get $plan links]
-        set pads [dict get $plan pads]
-        set spans [dict create]
+        set links [plan_value $plan links]
+        set pads [plan_value $plan pads]
         dict for {input cols} $columns {
-            if {![dict exists $links $input]} {error "$cell: input $input has no link level"}
-            set level [dict get $links $input]
-            lassign [dict get $lv link_$level] l0 l1
+            set joined [dict create]
+            set entries [expr {[dict exists $links $input] ? [dict get $links $input] : {}}]
+            set padded [expr {[dict exists $pads $input] ? [pad_list [dict get $pads $input]] : {}}]
+            set extents [dict create]
             foreach col $cols {
                 lassign $col xi ylo yhi gi ci
-                set ylo [expr {min($ylo, $l0)}]
-                set yhi [expr {max($yhi, $l1)}]
-                if {[dict exists $pads $input] && [dict get $pads $input] eq [list $gi $ci]} {
-                    set yhi [expr {max($yhi, [lindex [dict get $lv pad_poly] 1])}]
+                dict set extents [list $gi $ci] [list $xi $ylo $yhi]
+            }
+            set k 0
+            foreach entry $entries {
+                set level [lindex $entry 0]
+                if {![dict exists $lv link_$level]} {error "$cell: unknown link level $level"}
+                set members [expr {[llength $entry] > 1 ? [lrange $entry 1 end] : [dict keys $extents]}]
+                lassign [dict get $lv link_$level] l0 l1
+                set xs {}
+                foreach m $members {
+                    if {![dict exists $extents $m]} {error "$cell: $input has no column $m"}
+                    lassign [dict get $extents $m] xi ylo yhi
+                    dict set extents $m [list $xi [expr {min($ylo, $l0)}] [expr {max($yhi, $l1)}]]
+                    lappend xs $xi
+                    dict lappend joined $m link$k
                 }
-                add poly [expr {$xi - 0.065}] $ylo [expr {$xi + 0.065}] $yhi $input
-                dict lappend spans $input $xi
+                add poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] $l0 [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] $l1 $input
+                incr k
             }
-            set xs [dict get $spans $input]
-            add poly [expr {[tcl::mathfunc::min {*}$xs] - 0.065}] $l0 [expr {[tcl::mathfunc::max {*}$xs] + 0.065}] $l1 $input
-        }
-        dict for {input where} $pads {
-            set xi ""
-            foreach col [dict get $columns $input] {
-                if {[list [lindex $col 3] [lindex $col 4]] eq $where} {set xi [lindex $col 0]}
-            }
-            if {$xi eq ""} {error "$cell: no column $where for the pad of $input"}
             lassign [dict get $lv pad_poly] p0 p1
             lassign [dict get $lv pad_cont] c0 c1
             lassign [dict get $lv pin_track] b0 b1
-            add poly [expr {$xi - 0.15}] $p0 [expr {$xi + 0.15}] $p1 $input
-            add pc [expr {$xi - 0.08}] $c0 [expr {$xi + 0.08}] $c1 $input
-            lassign [access_span [expr {$xi - 0.13}] [expr {$xi + 0.13}] [expr {($b0 + $b1) / 2.0}]] x0 x1
+            set bar {}
+            foreach m $padded {
+                if {![dict exists $extents $m]} {error "$cell: no column $m for the pad of $input"}
+                lassign [dict get $extents $m] xi ylo yhi
+                dict set extents $m [list $xi $ylo [expr {max($yhi, $p1)}]]
+                add poly [expr {$xi - 0.15}] $p0 [expr {$xi + 0.15}] $p1 $input
+                add pc [expr {$xi - 0.08}] $c0 [expr {$xi + 0.08}] $c1 $input
+                lappend bar [expr {$xi - 0.13}] [expr {$xi + 0.13}]
+                dict lappend joined $m pin
+            }
+            dict for {m extent} $extents {
+                lassign $extent xi ylo yhi
+                add poly [expr {$xi - 0.065}] $ylo [expr {$xi + 0.065}] $yhi $input
+            }
+            if {[llength $bar] == 0} {error "$cell: input $input has no pin pad"}
+            lassign [access_span [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar] [expr {($b0 + $b1) / 2.0}]] x0 x1
             add metal1 $x0 $b0 $x1 $b1 $input
             lappend labels [list $input $x0 $b0 $x1 $b1]
+            connected $cell $input $joined [dict keys $extents]
         }
-        set problems [check]
+        set problems [concat [check] [check_access]]
         if {[llength $problems]} {
             error "$cell: layout plan breaks rules:\n[join $problems \n]"
         }
         return $width
+    }
+
+    proc plan_value {plan key} {
+        return [expr {[dict exists $plan $key] ? [dict get $plan $key] : {}}]
+    }
+
+    # A single {group column} pair or a list of them.
+    proc pad_list {value} {
+        if {[llength $value] == 2 && [string is integer -strict [lindex $value 0]]} {
+            return [list $value]
+        }
+        return $value
+    }
+
+    proc leaves {tree} {
+        if {[llength $tree] == 1} {return [list $tree]}
+        set result {}
+        foreach member [lrange $tree 1 end] {
+            lappend result {*}[leaves $member]
+        }
+        return $result
+    }
+
+    proc leaf_map {circuit plan} {
+        set found [leaves [dict get $circuit pulldown]]
+        set names [expr {[dict exists $plan inputs] ? [dict get $plan inputs] : $found}]
+        if {[llength $names] != [llength $found]} {
+            error "[dict get $circuit name]: the plan names [llength $names] leaves, the pull-down has [llength $found]"
+        }
+        set map [dict create]
+        foreach name $names leaf $found {
+            dict set map $name $leaf
+            dict set map ${name}_N ${leaf}_N
+        }
+        return $map
+    }
+
+    proc rename_plan {plan map} {
+        set rename {{name} {upvar 1 map map; expr {[dict exists $map $name] ? [dict get $map $name] : $name}}}
+        foreach key {links pads} {
+            if {![dict exists $plan $key]} continue
+            set renamed [dict create]
+            dict for {input value} [dict get $plan $key] {
+                dict set renamed [apply $rename $input] $value
+            }
+            dict set plan $key $renamed
+        }
+        set groups {}
+        foreach spec [dict get $plan groups] {
+            set parts {}
+            foreach part $spec {
+                set k [lsearch -exact $part order]
+                if {$k >= 0} {
+                    set order {}
+                    foreach gate [lindex $part [expr {$k + 1}]] {lappend order [apply $rename $gate]}
+                    lset part [expr {$k + 1}] $order
+                }
+                lappend parts $part
+            }
+            lappend groups $parts
+        }
+        dict set plan groups $groups
+        return $plan
+    }
+
+    # Every column of an input must reach its pin through links and the pin bar.
+    proc connected {cell input joined members} {
+        set reach [dict create pin 1]
+        set grew 1
+        while {$grew} {
+            set grew 0
+            dict for {m via} $joined {
+                set touches 0
+                foreach v $via {if {[dict exists $reach $v] || [dict exists $reach $m]} {set touches 1}}
+                if {$touches} {
+                    foreach v [concat $via [list $m]] {
+                        if {![dict exists $reach $v]} {dict set reach $v 1; set grew 1}
+                    }
+                }
+            }
+        }
+        foreach m $members {
+            if {![dict exists $reach $m]} {error "$cell: column $m of $input reaches neither a link to its pin nor the pin"}
+        }
+    }
+
+    proc check_access {} {
+        variable labels
+        set problems {}
+        foreach l $labels {
+            lassign $l net x0 y0 x1 y1
+            if {$net in {VDD VSS}} continue
+            set points [template::access_points $x0 $y0 $x1 $y1]
+            if {[llength $points] < $template::min_access} {
+                lappend problems "pin $net holds [llength $points] access points"
+            }
+        }
+        return $problems
     }
 
     proc default_targets {net} {

@@ -1,0 +1,34 @@
+Cells
+=====
+
+Two cells are drawn so far, both single-height in the kit's 3.78 um rows. Each holds four times
+the devices of the nearest kit cell.
+
+============  ======  =====  ======  ==========  =======  ==============  ==========  =========  ==============  =====
+Cell          W (um)  Sites  H (um)  Area (um2)  Devices  Kit cell        Kit W (um)  Kit sites  Kit area (um2)  Ratio
+============  ======  =====  ======  ==========  =======  ==============  ==========  =========  ==============  =====
+flsl_inv_1    6.24    13     3.78    23.5872     8        sg13g2_inv_1    1.44        3          5.4432          4.33
+flsl_nand2_1  9.12    19     3.78    34.4736     16       sg13g2_nand2_1  1.92        4          7.2576          4.75
+============  ======  =====  ======  ==========  =======  ==============  ==========  =========  ==============  =====
+
+Our widths are the SIZE of the committed ``lef/flsl_inv_1.lef`` and ``lef/flsl_nand2_1.lef``.
+Our areas are the figures ``flsl_inv_1.area_um2`` and ``flsl_nand2_1.area_um2`` of
+``signoff run signoff/flsl.toml``, and the device counts are those its LVS check matched. The
+same command passed the kit's DRC, LVS and the abutment check on both cells. The kit's widths
+are the SIZE in ``sg13g2_stdcell.lef``, and its areas are those widths times 3.78 um.
+
+The kit cells use 0.74 um NMOS and 1.12 um PMOS. Our cells are drawn with the four widths of
+``cells/sizing.tcl``, all at L = 0.13 um.
+
+=====  ==========  ===========================
+Width  Value (um)  Devices
+=====  ==========  ===========================
+W_NL   0.15        functional NMOS
+W_PL   0.15        functional PMOS
+W_NH   0.30        NMOS headers
+W_PF   0.30        PMOS footers
+=====  ==========  ===========================
+
+The sizing study will change these widths, and every cell is then regenerated from its plan.
+The present flsl_nand2_1 plan is refused for W_NH above 0.30 um, so it must be redrawn before the
+headers grow (Row template and inner arrangement, section Limits of this version).

@@ -1,0 +1,171 @@
+Row template and inner arrangement
+==================================
+
+Every GULLS cell uses the kit's site, rails, wells, implants and tie strips unchanged, so that it
+sits in the kit's CoreSite rows and abuts sg13g2_stdcell on either side. The Magic Tcl generator
+``layout/flsl.tcl`` draws a cell from its plan in ``layout/CELL.tcl``. It takes every template
+number from ``tech/template.tcl`` and the four transistor widths from ``cells/sizing.tcl``.
+
+Row template
+------------
+
+The kit figures were read with KLayout from ``sg13g2_stdcell.gds`` over all 84 cells that carry a
+prBoundary (189/4), and from the 84 macros of ``sg13g2_stdcell.lef``. Rule values are those of
+``sg13g2_tech_default.json``. Where some kit cells differ, the count of matching cells is given.
+The same script run on ``build/gds/flsl_inv_1.gds`` and ``build/gds/flsl_nand2_1.gds`` found
+every value of the table in both cells.
+
+===============  ========================================  ==============  =========================================
+Item             Value (um)                                Rule            Kit cells
+===============  ========================================  ==============  =========================================
+Site             CoreSite, 0.48 x 3.78                                     ``SITE CoreSite`` in the cell LEF. prBoundary 0 to W by 0 to 3.78, W a multiple of 0.48, in all 84
+Rails            Metal1 0.44 wide on y = 0 (VSS) and                       Metal1 covers -0.22 to 0.22 and 3.56 to 4.00 across 0 to W, with none further out, in all 84. USE GROUND and POWER with SHAPE ABUTMENT in all 84 macros
+                 y = 3.78 (VDD), full width
+NWell            y 1.75 to 4.17, x -0.24 to W + 0.24       NW.e            exact in 67. Outside the cell edges exact in 79
+pSD, PMOS band   y 1.76 to 3.60                            pSD.d1 (top)    exact in 71, and no pSD above 3.60 in all 84
+pSD, tap band    y -0.18 to 0.18                           pSD.c1          exact in 81
+pSD overhang     0.07 beyond each cell edge                                74 (the others use 0.03 to 0.30)
+Tie strips       Activ 0.30 high, centred on each rail,                    all 84
+                 0 to W
+Tie contacts     Cont 0.16 on each rail,                   Cnt.a           83 on VSS and 82 on VDD (sg13g2_a21oi_1 and sg13g2_einvn_8 differ)
+                 x = 0.24 + k * 0.48
+NMOS region      gates y 0.48 to 1.44,                     pSD.j, pSD.d,   gates inside in 75 and Activ in 74 (sg13g2_inv_1 0.59 to 1.33)
+                 Activ y 0.36 to 1.44                      Act.b, NW.d
+PMOS region      gates y 2.06 to 3.30,                     NW.c, pSD.i,    gates inside in 72 and Activ in 81 (sg13g2_inv_1 2.075 to 3.195)
+                 Activ y 2.06 to 3.42                      pSD.c, Act.b
+===============  ========================================  ==============  =========================================
+
+Each region limit is a well or implant edge less a rule. NMOS Activ starts 0.18 (pSD.d) above
+the tap band and 0.21 (Act.b) above the tie Activ, and ends 0.31 (NW.d) below the NWell. NMOS
+gates keep 0.30 (pSD.j) from the tap band. PMOS Activ starts 0.31 (NW.c) inside the NWell and
+ends 0.21 (Act.b) below the NWell tie and 0.18 (pSD.c) below the pSD band, and PMOS gates keep
+0.30 (pSD.i) inside the band. The kit cells that leave these regions are flip-flops, latches,
+clock gates and mux4_1, whose NWell edge moves inside the cell.
+
+Routing grid and pin access
+---------------------------
+
+Metal2 tracks lie at x = k * 0.48 and Metal1 and Metal3 tracks at y = k * 0.42, the pitches of
+``sg13g2_tech.lef`` (offset 0). Pins are on Metal1 only. A grid point is an access point of a pin
+when a Via1 (0.19 um, V1.a) centred on it fits inside one Metal1 rectangle of the pin with V1.c
+(0.01 um) on two opposite sides and V1.c1 (0.05 um) on the other two. Every signal pin must hold
+at least two, and ``scripts/lefcheck.tcl`` fails a LEF with fewer. The test suite runs it on its
+own cases in ``tests/cases/lef``, not on ``lef/*.lef``. Run on ``lef/flsl_inv_1.lef`` and
+``lef/flsl_nand2_1.lef``, it found exactly two points on each of the 10 signal pins.
+
+Ties
+----
+
+The tie strips run under both rails in every cell, a substrate tie under VSS and an NWell tie under
+VDD. Magic paints them as psd/psc and nsd/nsc, not with its ptap and ntap types, because a probe
+cell drawn with those came out with nBuLay (32/0) over the whole NWell and the deck flagged NBL.e.
+The GDS of both cells holds no 32/0 shape. No tap cell is needed. Within the template no NMOS Activ
+lies more than 1.29 um from the substrate tie (LU.b) and no PMOS Activ more than 1.57 um from the
+NWell tie (LU.a), against a limit of 20 um.
+
+Inner arrangement
+-----------------
+
+All NMOS lie in one band in the p-substrate, with Activ from y = 1.055, and all PMOS in one band
+in the NWell, with Activ from y = 2.06. This is the kit's arrangement, so the wells abut the
+kit's cells. A cell is a row of groups from left to right.
+
+- The pull-down and pull-up of each rail form one group with shared gate columns, as in a CMOS
+  gate. The direct rail's group takes the true inputs and the inverted rail's the complements.
+- Each header network (NMOS, N band only) and each footer network (PMOS, P band only) is a group
+  of its own. The band above a header and the band below a footer are empty, so a straight
+  Metal1 stem reaches the header's VDD contact from the VDD rail and the footer's VSS contact
+  from the VSS rail.
+
+Both cells use the same order. A reversed strip (``flip`` in the plan) is marked r.
+
+=====  ===============================  =============  ==========================================
+Order  Group                            flsl_inv_1     flsl_nand2_1
+=====  ===============================  =============  ==========================================
+1      direct pull-down and pull-up     A              A, B (series N, parallel P)
+2      direct footer (P)                A_N            A_N, B_N in series
+3      direct header (N)                A_N, r         A_N, B_N in parallel
+4      inverted pull-down and pull-up   A_N            B_N, A_N, r (parallel N, series P)
+5      inverted header (N)              A, r           B, A in series, r
+6      inverted footer (P)              A              A, B in parallel
+=====  ===============================  =============  ==========================================
+
+A device narrower than 0.30 um gets a 0.30 um Activ pad at each contact, and its gate keeps
+Gat.d from the pad. Metal1 runs at fixed levels, set by ``levels`` in ``layout/flsl.tcl``.
+
+==================  ==============  ==========================================================
+Level               y (um)          Use
+==================  ==============  ==========================================================
+VSS rail            -0.22 to 0.22   VSS
+bottom track        0.44 to 0.60    N_LD and N_LI, and the VDD loop of a parallel header. M1.e from the rail
+N band contacts     1.125 to 1.285
+gap wire            1.575 to 1.785  Y and Y_N, on the grid line y = 1.68
+P band contacts     2.13 to 2.29
+top track           2.47 to 2.63    N_HD and N_HI, and the loop of a parallel footer
+pin track           2.835 to 3.045  input pins, on the grid line y = 2.94
+VDD rail            3.56 to 4.00    VDD
+==================  ==============  ==========================================================
+
+N_HD and N_HI run on the top track and N_LD and N_LI on the bottom track like local supply rails
+of the functional group. A header's or footer's contact reaches them across its empty band.
+
+Each gate has its own poly column. The columns of one input are joined by a poly link at one of
+four levels, top (3.43 to 3.56), gap (1.715 to 1.845), low (0.53 to 0.66) and bottom (0.22 to
+0.35). The top and bottom links keep Gat.d from the tie Activ. The plan picks the level of each
+input so that no link crosses a column of another input. flsl_inv_1 links A on top and A_N in
+the gap, and flsl_nand2_1 links A on top, B at the bottom, A_N low and B_N in the gap. Each
+input has one poly contact on a 0.30 um pad (2.79 to 3.09) under its Metal1 pin.
+
+We drew neither of the arrangements considered earlier.
+
+- The four device rows of GULLS architecture, section Inner rows, put one column per input
+  through all four rows. Each column then carries devices of both rails, and N_HD, N_LD, N_HI
+  and N_LI must cross each other and the VDD and VSS straps between the rows. With Metal1 as the
+  only routing layer inside the cell these nets cannot be routed.
+- The paper's flipped layout (section IV-D) puts NMOS beside VDD, which would place NMOS under
+  the kit's NWell at the abutment.
+
+Inside a cell the drawn layers are Activ, GatPoly, Cont and Metal1, besides the template's NWell
+and pSD and the prBoundary. Metal2 and above are left to the router. Before Magic draws a cell, the
+generator checks its own plan for Metal1 spacing between different nets (M1.b, and M1.e beside the
+rails), GatPoly spacing between different inputs (Gat.b), poly to Activ (Gat.d, and Cnt.e for a
+poly contact), and poly over Activ outside a drawn gate. It refuses a plan that breaks one of
+these. The real check is the DRC of ``signoff run signoff/flsl.toml`` with the kit's deck, which
+found no violation in either cell. That run leaves out the antenna rules.
+
+Limits of this version
+----------------------
+
+- Only single-level series or parallel networks are drawn. Nested networks (flsl_aoi21_1 and
+  larger) are refused by the generator.
+- The N band holds widths up to 0.385 um, where its Activ reaches 1.44 (NW.d). The plan check
+  does not test the wells, so a wider N band device passes it and only the DRC catches it.
+- With the other widths at their present values, the flsl_nand2_1 plan is refused above
+  W_NH = 0.30 um and above W_PF = 0.39 um, where a gate column's end cap comes within Gat.b of
+  another input's link or pad. Either plan is refused for a P band device wider than 0.66 um,
+  whose Activ comes within Gat.d of the pin pads.
+
+Double-height cells
+-------------------
+
+A cell goes double-height when it would be wider than 24 sites (11.52 um) single-height.
+
+===============  ============================================================================
+site             FLSLDoubleSite, 0.48 x 7.56 um, in ``lef/flsl_sites.lef``
+rails            VSS on both outer rails (y = 0 and 7.56), VDD in the middle (y = 3.78)
+wells            upper row the mirror image of the lower about y = 3.78, NWell 1.75 to 5.81
+logic rails      direct rail in the lower row, inverted rail in the upper row
+inputs           one poly column through both rows, under the middle VDD rail through a gap in the middle NWell tie
+placement        ``initialize_floorplan -site CoreSite -additional_sites FLSLDoubleSite``
+===============  ============================================================================
+
+The middle NWell tie stays continuous away from the gaps, so LU.a holds. No double-height cell
+is drawn yet. The first one will be routed in a small test block before a larger block uses it.
+
+Views written by Magic
+----------------------
+
+Magic derives pSD from the P+ diffusion only, which stops short of the cell edges and gave
+pSD.b errors beside the kit's cells on a probe cell. ``scripts/psd_bands.py`` therefore adds the
+template's two pSD bands to every GDS that Magic writes. Magic writes the LEF from the layout, and
+``scripts/lefclean.tcl`` drops its GatPoly shapes, so pins and obstructions are Metal1 only.
