@@ -408,7 +408,7 @@ namespace eval flsl {
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.08}]
             if {$track eq "gap"} {
                 lassign [dict get $lv gap_wire] y0 y1
-                lassign [access_span $x0 $x1 [expr {($y0 + $y1) / 2.0}]] x0 x1
+                lassign [access_span $x0 $x1 $y0 $y1 $net] x0 x1
                 add metal1 $x0 $y0 $x1 $y1 $net
                 set labels [linsert $labels 0 [list $net $x0 $y0 $x1 $y1]]
             } elseif {$x1 - $x0 > 0.17} {
@@ -436,6 +436,7 @@ namespace eval flsl {
         # poly: columns, links and pin pads
         set links [plan_value $plan links]
         set pads [plan_value $plan pads]
+        set cores [dict create]
         dict for {input cols} $columns {
             set joined [dict create]
             set entries [expr {[dict exists $links $input] ? [dict get $links $input] : {}}]
@@ -480,10 +481,25 @@ namespace eval flsl {
                 add poly [expr {$xi - 0.065}] $ylo [expr {$xi + 0.065}] $yhi $input
             }
             if {[llength $bar] == 0} {error "$cell: input $input has no pin pad"}
-            lassign [access_span [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar] [expr {($b0 + $b1) / 2.0}]] x0 x1
-            add metal1 $x0 $b0 $x1 $b1 $input
-            lappend labels [list $input $x0 $b0 $x1 $b1]
+            dict set cores $input [list [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar]]
             connected $cell $input $joined [dict keys $extents]
+        }
+
+        # pin bars: each keeps clear of the other pads' Metal1 while it grows to
+        # two access points
+        lassign [dict get $lv pin_track] b0 b1
+        variable shapes
+        set base $shapes
+        dict for {input core} $cores {
+            dict for {other span} $cores {
+                if {$other ne $input} {lappend shapes [list metal1 {*}[lrange $span 0 0] $b0 [lindex $span 1] $b1 $other]}
+            }
+            lassign [access_span {*}$core $b0 $b1 $input] x0 x1
+            set shapes $base
+            add metal1 $x0 $b0 $x1 $b1 $input
+            set base $shapes
+            dict set cores $input [list $x0 $x1]
+            lappend labels [list $input $x0 $b0 $x1 $b1]
         }
         set problems [concat [check] [check_access]]
         if {[llength $problems]} {
@@ -619,21 +635,32 @@ namespace eval flsl {
         return $result
     }
 
-    # Smallest span around x0..x1 that holds two Metal1 access points at height y.
-    proc access_span {x0 x1 y} {
+    # Span around x0..x1 that holds two Metal1 access points at height y0..y1:
+    # the shortest one that keeps M1.b from the Metal1 of other nets drawn so far.
+    proc access_span {x0 x1 y0 y1 net} {
+        variable shapes
         set pitch $template::m2_pitch
         set reach [expr {$template::via1_size / 2.0 + $template::via1_end}]
-        set best ""
-        set k0 [expr {int(floor($x0 / $pitch)) - 1}]
-        for {set k $k0} {$k <= $k0 + 4} {incr k} {
+        set candidates {}
+        set k0 [expr {int(floor($x0 / $pitch)) - 2}]
+        for {set k $k0} {$k <= $k0 + 6} {incr k} {
             if {$k < 1} continue
-            set a [expr {min($x0, $k * $pitch - $reach)}]
-            set b [expr {max($x1, ($k + 1) * $pitch + $reach)}]
-            if {$best eq "" || $b - $a < [lindex $best 1] - [lindex $best 0] - 1e-9} {
-                set best [list $a $b]
-            }
+            set a [on_grid [expr {min($x0, $k * $pitch - $reach)}]]
+            set b [on_grid [expr {max($x1, ($k + 1) * $pitch + $reach)}]]
+            lappend candidates [list [expr {$b - $a}] $a $b]
         }
-        return $best
+        set candidates [lsort -real -index 0 $candidates]
+        foreach candidate $candidates {
+            lassign $candidate length a b
+            set bar [list metal1 $a $y0 $b $y1 $net]
+            set clear 1
+            foreach s $shapes {
+                if {[lindex $s 0] ne "metal1" || [lindex $s 5] eq $net} continue
+                if {[gap $bar $s] < [template::rule M1.b] - 1e-6} {set clear 0; break}
+            }
+            if {$clear} {return [list $a $b]}
+        }
+        return [lrange [lindex $candidates 0] 1 2]
     }
 
     # RULE CHECK OF THE PLAN

@@ -4,6 +4,15 @@ namespace eval chain {
     variable cell flsl_inv_1
     variable ramp 1e-6
     variable kinds {crossings op end}
+    variable keys {stages vdd temp options tmax tend edge_at measures}
+
+    # ngspice ignores an .options name it does not know without a message,
+    # so names outside this list are refused before the run.
+    variable known {
+        abstol chgtol cshunt gmin gminsteps itl1 itl2 itl4 itl6 maxord
+        method pivrel pivtol reltol rshunt srcsteps trtol vntol xmu
+    }
+    variable methods {gear trap trapezoidal}
 
     # SIGNOFF OPTIONS
     proc options {file} {
@@ -18,19 +27,22 @@ namespace eval chain {
 
         set inside 0
         set seen 0
+        set number 0
         foreach line $lines {
+            incr number
             set line [string trim $line]
-            if {[regexp {^\[\[?\s*([^]\s]+)\s*\]\]?} $line -> table]} {
-                set inside [expr {$table eq "spice" && ![string match {\[\[*} $line]}]
+            if {[string index $line 0] eq "\["} {
+                set inside [regexp {^\[\s*spice\s*\]\s*(#.*)?$} $line]
                 incr seen $inside
                 continue
             }
-            if {$inside && [regexp {^options\s*=\s*"([^"\\]*)"\s*(#.*)?$} $line -> value]} {
-                return $value
+            if {!$inside || ![regexp {^options\s*=} $line]} {
+                continue
             }
-            if {$inside && [regexp {^options\s*=} $line]} {
-                error "$file: cannot parse \"$line\" in \[spice\]"
+            if {![regexp {^options\s*=\s*"([^"\\]*)"\s*(#.*)?$} $line -> value]} {
+                error "$file:$number: cannot parse options line \"$line\""
             }
+            return $value
         }
         if {!$seen} {
             error "$file: no \[spice\] table"
@@ -38,86 +50,34 @@ namespace eval chain {
         error "$file: no options key in \[spice\]"
     }
 
-    # DECK
-    proc deck {config} {
-        variable root
-        variable cell
-        variable ramp
-
-        Check $config
-        dict with config {}
-        set half [expr {$vdd / 2.0}]
-        set schematic [file join $root cells $cell.spice]
-        if {![file isfile $schematic]} {
-            error "$schematic: no such schematic"
-        }
-
-        set lines {}
-        lappend lines "* $stages-stage $cell chain"
-        lappend lines ".lib cornerMOSlv.lib mos_tt"
-        lappend lines ".include $schematic"
-        lappend lines ".options $options"
-        lappend lines ".temp $temp"
-        lappend lines ""
-
-        # SOURCES
-        set rise [expr {$edge_at + $ramp}]
-        lappend lines "VDD vdd 0 $vdd"
-        lappend lines "VSS vss 0 0"
-        lappend lines "VA y0 0 pwl(0 0 $edge_at 0 $rise $vdd)"
-        lappend lines "VA_N yn0 0 pwl(0 $vdd $edge_at $vdd $rise 0)"
-        lappend lines ""
-
-        # STAGES
-        # The last measured stage drives one more inverter so that it is
-        # loaded like every other stage.
-        for {set stage 1} {$stage <= $stages + 1} {incr stage} {
-            set previous [expr {$stage - 1}]
-            lappend lines "X$stage y$previous yn$previous y$stage yn$stage vdd vss $cell"
-        }
-        lappend lines ""
-
-        # MEASURES
-        lappend lines ".tran $tmax $tend 0 $tmax"
-        set trigger "trig v(y0) val=$half rise=1"
-        if {"crossings" in $measures} {
-            for {set stage 1} {$stage <= $stages} {incr stage} {
-                lappend lines ".measure tran cross$stage $trigger targ v(y$stage) val=$half td=$edge_at cross=1"
+    # Options with the value of one name multiplied by factor.
+    proc scale {options name factor} {
+        set found 0
+        set result {}
+        foreach word $options {
+            if {[regexp {^([^=]+)=(.*)$} $word -> key value] && [string equal -nocase $key $name]} {
+                if {![string is double -strict $value]} {
+                    error "option $name has no number (\"$value\")"
+                }
+                set word $key=[format %.6g [expr {$value * $factor}]]
+                incr found
             }
+            lappend result $word
         }
-        if {"op" in $measures} {
-            lappend lines ".measure tran y_op find v(y$stages) at=0"
-            lappend lines ".measure tran yn_op find v(yn$stages) at=0"
+        if {$found != 1} {
+            error "option $name is given $found times in \"$options\""
         }
-        if {"end" in $measures} {
-            lappend lines ".measure tran y_end find v(y$stages) at=$tend"
-            lappend lines ".measure tran yn_end find v(yn$stages) at=$tend"
-        }
-        lappend lines ".end"
-        return [join $lines \n]\n
+        return [join $result]
     }
 
-    # Names of the measures a deck writes, in deck order.
-    proc names {config} {
-        Check $config
-        set names {}
-        if {"crossings" in [dict get $config measures]} {
-            for {set stage 1} {$stage <= [dict get $config stages]} {incr stage} {
-                lappend names cross$stage
-            }
-        }
-        if {"op" in [dict get $config measures]} {
-            lappend names y_op yn_op
-        }
-        if {"end" in [dict get $config measures]} {
-            lappend names y_end yn_end
-        }
-        return $names
-    }
-
+    # CONFIGURATION
     proc Check {config} {
+        variable keys
         variable kinds
-        foreach key {stages vdd temp options tmax tend edge_at measures} {
+        variable known
+        variable methods
+
+        foreach key $keys {
             if {![dict exists $config $key]} {
                 error "chain configuration has no $key"
             }
@@ -146,6 +106,112 @@ namespace eval chain {
                 error "unknown chain measure \"$kind\", expected one of: [join $kinds {, }]"
             }
         }
+        set names {}
+        foreach word $options {
+            if {![regexp {^([A-Za-z0-9_]+)=(\S+)$} $word -> name value]} {
+                error "simulator option \"$word\" is not name=value"
+            }
+            if {[string tolower $name] ni $known} {
+                error "unknown simulator option \"$name\""
+            }
+            if {[string equal -nocase $name method] && [string tolower $value] ni $methods} {
+                error "unknown integration method \"$value\""
+            }
+            lappend names [string tolower $name]
+        }
+        if {"gmin" ni $names || "method" ni $names} {
+            error "simulator options must set gmin and method"
+        }
+    }
+
+    proc Netlist {config} {
+        variable root
+        variable cell
+        if {[dict exists $config netlist]} {
+            set netlist [file normalize [dict get $config netlist]]
+        } else {
+            set netlist [file join $root cells $cell.spice]
+        }
+        if {![file isfile $netlist]} {
+            error "$netlist: no such netlist"
+        }
+        if {[regexp {\s} $netlist]} {
+            error "$netlist: ngspice cannot include a path with white space"
+        }
+        return $netlist
+    }
+
+    # Measure names of a deck, in deck order.
+    proc names {config} {
+        Check $config
+        set names {}
+        if {"crossings" in [dict get $config measures]} {
+            for {set stage 1} {$stage <= [dict get $config stages]} {incr stage} {
+                lappend names cross$stage
+            }
+        }
+        if {"op" in [dict get $config measures]} {
+            lappend names y_op yn_op
+        }
+        if {"end" in [dict get $config measures]} {
+            lappend names y_end yn_end
+        }
+        return $names
+    }
+
+    # DECK
+    proc deck {config} {
+        variable cell
+        variable ramp
+
+        Check $config
+        set netlist [Netlist $config]
+        dict with config {}
+        set half [format %.9g [expr {$vdd / 2.0}]]
+        set rise [format %.9g [expr {$edge_at + $ramp}]]
+
+        set lines [list "* $stages-stage $cell chain"]
+        lappend lines ".lib cornerMOSlv.lib mos_tt"
+        lappend lines ".include $netlist"
+        lappend lines ".options $options"
+        lappend lines ".temp $temp"
+        lappend lines ""
+
+        # SOURCES
+        lappend lines "VDD vdd 0 $vdd"
+        lappend lines "VSS vss 0 0"
+        lappend lines "VA y0 0 pwl(0 0 $edge_at 0 $rise $vdd)"
+        lappend lines "VA_N yn0 0 pwl(0 $vdd $edge_at $vdd $rise 0)"
+        lappend lines ""
+
+        # STAGES
+        # One stage more than measured, so that the last measured stage is
+        # loaded like the others.
+        for {set stage 1} {$stage <= $stages + 1} {incr stage} {
+            set previous [expr {$stage - 1}]
+            lappend lines "X$stage y$previous yn$previous y$stage yn$stage vdd vss $cell"
+        }
+        lappend lines ""
+
+        # MEASURES
+        lappend lines ".tran $tmax $tend 0 $tmax"
+        if {"crossings" in $measures} {
+            for {set stage 1} {$stage <= $stages} {incr stage} {
+                lappend lines [join [list .measure tran cross$stage \
+                    trig v(y0) val=$half rise=1 \
+                    targ v(y$stage) val=$half td=$edge_at cross=1]]
+            }
+        }
+        if {"op" in $measures} {
+            lappend lines ".measure tran y_op find v(y$stages) at=0"
+            lappend lines ".measure tran yn_op find v(yn$stages) at=0"
+        }
+        if {"end" in $measures} {
+            lappend lines ".measure tran y_end find v(y$stages) at=$tend"
+            lappend lines ".measure tran yn_end find v(yn$stages) at=$tend"
+        }
+        lappend lines ".end"
+        return [join $lines \n]\n
     }
 
     # RUN
@@ -154,20 +220,19 @@ namespace eval chain {
 
         set deck [deck $config]
         set expected [names $config]
-        if {![info exists ::env(PDK_ROOT)]} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
             error "PDK_ROOT is not set"
         }
-        set models [file join $::env(PDK_ROOT) $kit libs.tech ngspice]
-        set init [file join $models .spiceinit]
+        set init [file join $::env(PDK_ROOT) $kit libs.tech ngspice .spiceinit]
         if {![file isfile $init]} {
             error "$init: no such file"
-        }
-        if {[file exists $directory]} {
-            error "$directory: run folder exists already"
         }
         set ngspice [auto_execok ngspice]
         if {$ngspice eq ""} {
             error "ngspice not found on PATH"
+        }
+        if {[file exists $directory]} {
+            error "$directory: run folder exists already"
         }
 
         # RUN FOLDER
@@ -181,8 +246,8 @@ namespace eval chain {
         close $channel
 
         # NGSPICE
-        # ngspice reads .spiceinit from its working directory only, so the
-        # run changes into the run folder and back.
+        # ngspice reads .spiceinit from its working directory, so the run
+        # changes into the run folder and back.
         set log [file join $directory chain.log]
         set here [pwd]
         cd $directory
@@ -202,52 +267,102 @@ namespace eval chain {
             error "ngspice did not run: $message"
         }
 
-        # RESULTS
         set channel [open $log r]
         set text [read $channel]
         close $channel
+        if {[catch {parse $text $expected} results]} {
+            error "$results, see $log"
+        }
+        return $results
+    }
+
+    # RESULTS
+    proc parse {text expected} {
         foreach line [split $text \n] {
-            if {[regexp -nocase {error} $line]} {
-                error "ngspice reported \"[string trim $line]\", see $log"
-            }
-            if {[regexp -nocase {failed} $line]} {
-                error "ngspice measure failed: \"[string trim $line]\", see $log"
+            if {[regexp -nocase {error|failed} $line]} {
+                error "ngspice reported \"[string trim $line]\""
             }
         }
+
+        set inside 0
+        set closed 0
         set results [dict create]
         foreach line [split $text \n] {
-            if {![regexp {^\s*(\w+)\s+=\s+(\S+)} $line -> name value]} {
+            set line [string trim $line]
+            if {!$inside} {
+                set inside [regexp {^Measurements for Transient Analysis$} $line]
                 continue
+            }
+            if {[string match "Total analysis time*" $line]} {
+                set closed 1
+                break
+            }
+            if {$line eq ""} {
+                continue
+            }
+            if {![regexp {^(\w+)\s*=\s*(\S+)(\s+targ=\s*\S+\s+trig=\s*\S+)?$} $line -> name value]} {
+                error "unparsed measure line \"$line\""
             }
             if {$name ni $expected} {
-                continue
+                error "unexpected measure $name"
             }
             if {[dict exists $results $name]} {
-                error "measure $name given twice, see $log"
+                error "measure $name given twice"
             }
             if {![string is double -strict $value]} {
-                error "measure $name has no number (\"$value\"), see $log"
+                error "measure $name has no number (\"$value\")"
             }
             dict set results $name $value
         }
+        if {!$inside} {
+            error "no transient measurements in the ngspice output"
+        }
+        if {!$closed} {
+            error "transient measurements end without the analysis time"
+        }
         foreach name $expected {
             if {![dict exists $results $name]} {
-                error "measure $name missing from the output, see $log"
+                error "measure $name missing from the ngspice output"
             }
         }
         return $results
     }
 
     # COMPARISON
-    # True when a and b differ by no more than the fraction limit of the
-    # larger magnitude.
-    proc within {a b limit} {
-        foreach value [list $a $b $limit] {
+    # Relative change, taken against the larger magnitude.
+    proc change {a b} {
+        foreach value [list $a $b] {
             if {![string is double -strict $value]} {
                 error "not a number: \"$value\""
             }
         }
-        set scale [expr {max(abs($a), abs($b))}]
-        return [expr {abs($a - $b) <= $limit * $scale}]
+        if {$a == $b} {
+            return 0.0
+        }
+        return [expr {abs($a - $b) / max(abs($a), abs($b))}]
+    }
+
+    proc within {a b limit} {
+        if {![string is double -strict $limit] || $limit <= 0} {
+            error "limit must be a positive number, not \"$limit\""
+        }
+        return [expr {[change $a $b] < $limit}]
+    }
+
+    proc rising {values} {
+        if {[llength $values] == 0} {
+            error "no values"
+        }
+        set previous {}
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "not a number: \"$value\""
+            }
+            if {$previous ne "" && $value <= $previous} {
+                return 0
+            }
+            set previous $value
+        }
+        return 1
     }
 }

@@ -1,0 +1,3 @@
+cell flsl_nor2_1
+inputs A B
+pulldown {parallel A B}

@@ -1,0 +1,8 @@
+kind = "cells"
+
+[spice]
+method = "gear"
+
+[[corner]]
+name = "tt"
+options = "gmin=1e-18 method=gear"
