@@ -49,9 +49,15 @@ First review
      - Serious
      - gmin and the integration method are set once in ``[spice] options`` and read from there by
        the characteriser and every bench (GULLS architecture, Simulation settings).
-     - ``[spice] options`` in ``signoff/flsl.toml``, which every project bench and the characteriser
-       will read. The test that lowers gmin 1000 times belongs to the chain bench, not built yet, on
-       the pending list.
+     - ``[spice] options`` in ``signoff/flsl.toml``, read by ``scripts/chain.tcl``, and
+       ``tests/spice.test``: on a 10-stage schematic chain at tt, 0.30 V and 25 C, crossing times and
+       settled levels move by less than 1 % when gmin drops 1000 times, crossing times grow with
+       stage and the settled levels match the operating point. On that chain gmin from 1e-12 down
+       to 1e-21 changed nothing by more than 0.001 %, so the failure seen in the review was not
+       reproduced there. Single-stage delays of the short stages move by up to 3 % with tenfold
+       tighter tolerances and 7 % with a tenfold smaller maximum step (10 us base); those two cases
+       are listed misses until the chain bench, on the pending list, sets its step from the stage
+       delay.
    * - 4. Inputs of double-height cells cannot cross the middle rail
      - Every input of a double-height aoi22 gates devices in both rows. Metal1 across the VDD rail
        shorts, poly across the NWell tie forms a device, and OpenROAD routes to only one piece of a
@@ -134,7 +140,11 @@ Later cases
      - Serious
      - abstol and chgtol are set in ``[spice] options`` beside gmin, below the smallest current and
        node charge of the chain.
-     - PLACEHOLDER-CASE3
+     - Held. On a 20-stage schematic chain at tt, 0.30 V, 25 C and a 10 us maximum step, tightening
+       the tolerances from their defaults to abstol = 1e-16 A and chgtol = 1e-19 C moved the stage
+       crossing times by up to 9 %, and a further tenfold cut by at most 0.33 %. Both are now in
+       ``[spice] options``. ``tests/spice.test`` lowers the tolerances and the maximum step tenfold
+       in turn (listed misses on single-stage delays, see finding 3).
    * - 4. T_min and V_opt are defined from each other
      - V_opt is picked among the supplies that regenerate at T_min, and T_min is measured at
        0.9 V_opt, so either one can be moved to accept the other.

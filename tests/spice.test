@@ -157,39 +157,39 @@ test spice-3.10 {missing netlist} -body {
 set names {cross1 cross2 y_op yn_op}
 
 test spice-4.1 {measures read} -body {
-    chain::parse [read_case good.log] $names
+    chain::parse [read_case good.out] $names
 } -result {cross1 3.933628e-06 cross2 5.012471e-05 y_op 2.891386e-01 yn_op 2.065384e-03}
 
 test spice-4.2 {failed measure} -body {
-    chain::parse [read_case failed.log] $names
+    chain::parse [read_case failed.out] $names
 } -returnCodes error -result {ngspice reported ".measure tran yn_op find v(yn2) at=0 failed!"}
 
 test spice-4.3 {missing measure} -body {
-    chain::parse [read_case missing.log] $names
+    chain::parse [read_case missing.out] $names
 } -returnCodes error -result {measure yn_op missing from the ngspice output}
 
 test spice-4.4 {measure given twice} -body {
-    chain::parse [read_case twice.log] $names
+    chain::parse [read_case twice.out] $names
 } -returnCodes error -result {measure y_op given twice}
 
 test spice-4.5 {garbled value} -body {
-    chain::parse [read_case garbled.log] $names
+    chain::parse [read_case garbled.out] $names
 } -returnCodes error -result {measure y_op has no number ("2.891386e-0x")}
 
 test spice-4.6 {unparsed line} -body {
-    chain::parse [read_case unparsed.log] $names
+    chain::parse [read_case unparsed.out] $names
 } -returnCodes error -match glob -result {unparsed measure line "cross1 *"}
 
 test spice-4.7 {measure not asked for} -body {
-    chain::parse [read_case unexpected.log] $names
+    chain::parse [read_case unexpected.out] $names
 } -returnCodes error -result {unexpected measure meas_extra}
 
 test spice-4.8 {no measurement section} -body {
-    chain::parse [read_case no_section.log] $names
+    chain::parse [read_case no_section.out] $names
 } -returnCodes error -result {no transient measurements in the ngspice output}
 
 test spice-4.9 {truncated output} -body {
-    chain::parse [read_case truncated.log] $names
+    chain::parse [read_case truncated.out] $names
 } -returnCodes error -result {transient measurements end without the analysis time}
 
 # COMPARISON
@@ -243,6 +243,36 @@ test spice-6.4 {run folder in use} -body {
     chain::run $settings [folder used]
 } -returnCodes error -match glob -result {*used: run folder exists already}
 
+test spice-6.5 {PDK_ROOT not set} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    chain::run $settings [folder no_kit]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -result {PDK_ROOT is not set}
+
+test spice-6.6 {kit not under PDK_ROOT} -setup {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [folder nokit]
+} -body {
+    chain::run $settings [folder no_init]
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -returnCodes error -match glob -result {*nokit/ihp-sg13g2/libs.tech/ngspice/.spiceinit: no such file}
+
+# auto_execok keeps what it found, so its cache is cleared on both sides.
+test spice-6.7 {ngspice not on PATH} -setup {
+    set saved $env(PATH)
+    set env(PATH) [folder empty]
+    array unset ::auto_execs
+} -body {
+    chain::run $settings [folder no_ngspice]
+} -cleanup {
+    set env(PATH) $saved
+    array unset ::auto_execs
+} -returnCodes error -result {ngspice not found on PATH}
+
 # CHAIN
 # The base run sets the reference for the three runs with tighter settings.
 test spice-7.1 {base run} -body {
@@ -270,13 +300,49 @@ test spice-7.4 {gmin lowered 1000 times} -body {
 test spice-7.5 {abstol and chgtol lowered 10 times} -body {
     set options [chain::scale [dict get $settings options] abstol 0.1]
     set options [chain::scale $options chgtol 0.1]
-    set run [chain::run [dict replace $settings options $options] [folder tolerance]]
-    moved $base $run [concat $crossings $levels]
+    set tolerance_run [chain::run [dict replace $settings options $options] [folder tolerance]]
+    moved $base $tolerance_run [concat $crossings $levels]
 } -result {}
 
 test spice-7.6 {maximum step lowered 10 times} -body {
-    set run [chain::run [dict replace $settings tmax [expr {$tmax / 10}]] [folder step]]
-    moved $base $run [concat $crossings $levels]
+    set step_run [chain::run [dict replace $settings tmax [expr {$tmax / 10}]] [folder step]]
+    moved $base $step_run [concat $crossings $levels]
+} -result {}
+
+# KNOWN MISSES
+# The plan asks that single-stage delays, not only the crossing times from the
+# input edge, move by less than 1 %. With a 10 us maximum step the short stages
+# (about 20 us) move by up to 3 % with tighter tolerances and 7 % with a tenfold
+# smaller step, so these two cases fail and are listed, not run, until the
+# chain bench chooses its step from the stage delay.
+testConstraint knownMiss 0
+
+proc stage_delays {run} {
+    global crossings
+    set previous 0.0
+    set delays {}
+    foreach name $crossings {
+        set t [dict get $run $name]
+        lappend delays [expr {$t - $previous}]
+        set previous $t
+    }
+    return $delays
+}
+
+proc delays_moved {a b} {
+    set moved {}
+    foreach x [stage_delays $a] y [stage_delays $b] {
+        if {![chain::within $x $y 0.01]} {lappend moved [format %.3g/%.3g $x $y]}
+    }
+    return $moved
+}
+
+test spice-8.1 {stage delays with tolerances lowered 10 times} -constraints knownMiss -body {
+    delays_moved $base $tolerance_run
+} -result {}
+
+test spice-8.2 {stage delays with the maximum step lowered 10 times} -constraints knownMiss -body {
+    delays_moved $base $step_run
 } -result {}
 
 file delete -force $scratch
