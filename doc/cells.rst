@@ -1,20 +1,22 @@
 Cells
 =====
 
-Two cells are drawn so far, both single-height in the kit's 3.78 um rows. Each holds four times
-the devices of the nearest kit cell.
+Three cells are drawn so far, all single-height in the kit's 3.78 um rows. Each holds four times
+the devices of the nearest kit cell. flsl_aoi21_1 and flsl_oai21_1 are not drawn yet (Row
+template and inner arrangement, section Limits of this version).
 
 ============  ======  =====  ======  ==========  =======  ==============  ==========  =========  ==============  =====
 Cell          W (um)  Sites  H (um)  Area (um2)  Devices  Kit cell        Kit W (um)  Kit sites  Kit area (um2)  Ratio
 ============  ======  =====  ======  ==========  =======  ==============  ==========  =========  ==============  =====
 flsl_inv_1    6.24    13     3.78    23.5872     8        sg13g2_inv_1    1.44        3          5.4432          4.33
 flsl_nand2_1  9.12    19     3.78    34.4736     16       sg13g2_nand2_1  1.92        4          7.2576          4.75
+flsl_nor2_1   9.60    20     3.78    36.288      16       sg13g2_nor2_1   1.92        4          7.2576          5.00
 ============  ======  =====  ======  ==========  =======  ==============  ==========  =========  ==============  =====
 
-Our widths are the SIZE of the committed ``lef/flsl_inv_1.lef`` and ``lef/flsl_nand2_1.lef``.
-Our areas are the figures ``flsl_inv_1.area_um2`` and ``flsl_nand2_1.area_um2`` of
-``signoff run signoff/flsl.toml``, and the device counts are those its LVS check matched. The
-same command passed the kit's DRC, LVS and the abutment check on both cells. The kit's widths
+Our widths are the SIZE of the committed ``lef/CELL.lef``. Our areas are the figures
+``CELL.area_um2`` of ``signoff run signoff/flsl.toml`` on the commit that drew flsl_nor2_1, and
+the device counts are those its LVS check matched. The same run passed the kit's DRC, LVS and the
+abutment check on all three cells. The kit's widths
 are the SIZE in ``sg13g2_stdcell.lef``, and its areas are those widths times 3.78 um.
 
 The kit cells use 0.74 um NMOS and 1.12 um PMOS. Our cells are drawn with the four widths of

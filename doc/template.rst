@@ -12,8 +12,8 @@ Row template
 The kit figures were read with KLayout from ``sg13g2_stdcell.gds`` over all 84 cells that carry a
 prBoundary (189/4), and from the 84 macros of ``sg13g2_stdcell.lef``. Rule values are those of
 ``sg13g2_tech_default.json``. Where some kit cells differ, the count of matching cells is given.
-The same script run on ``build/gds/flsl_inv_1.gds`` and ``build/gds/flsl_nand2_1.gds`` found
-every value of the table in both cells.
+``scripts/gdscheck.py`` checks every built cell GDS against the site, rail, NWell, pSD and tie
+numbers of the table, and the test suite runs it on each cell.
 
 ===============  ========================================  ==============  =========================================
 Item             Value (um)                                Rule            Kit cells
@@ -67,7 +67,7 @@ Inner arrangement
 -----------------
 
 All NMOS lie in one band in the p-substrate, with Activ from y = 1.055, and all PMOS in one band
-in the NWell, with Activ from y = 2.06. This is the kit's arrangement, so the wells abut the
+in the NWell, with Activ from y = 2.075. This is the kit's arrangement, so the wells abut the
 kit's cells. A cell is a row of groups from left to right.
 
 - The pull-down and pull-up of each rail form one group with shared gate columns, as in a CMOS
@@ -77,18 +77,21 @@ kit's cells. A cell is a row of groups from left to right.
   Metal1 stem reaches the header's VDD contact from the VDD rail and the footer's VSS contact
   from the VSS rail.
 
-Both cells use the same order. A reversed strip (``flip`` in the plan) is marked r.
+The order of the groups depends on which networks are parallel, because a parallel header needs
+a VDD loop on the bottom track and a parallel footer a loop on the top track, and neither may
+cross the span of N_HD, N_HI, N_LD or N_LI on the same track. A reversed strip (``flip`` in the
+plan) is marked r.
 
-=====  ===============================  =============  ==========================================
-Order  Group                            flsl_inv_1     flsl_nand2_1
-=====  ===============================  =============  ==========================================
-1      direct pull-down and pull-up     A              A, B (series N, parallel P)
-2      direct footer (P)                A_N            A_N, B_N in series
-3      direct header (N)                A_N, r         A_N, B_N in parallel
-4      inverted pull-down and pull-up   A_N            B_N, A_N, r (parallel N, series P)
-5      inverted header (N)              A, r           B, A in series, r
-6      inverted footer (P)              A              A, B in parallel
-=====  ===============================  =============  ==========================================
+=====  ===========================  ==================================  ==================================
+Order  flsl_inv_1                   flsl_nand2_1                        flsl_nor2_1
+=====  ===========================  ==================================  ==================================
+1      direct functional, A         direct functional, A B              direct functional, A B
+2      direct footer, A_N           direct footer, A_N B_N (series)     direct header, B_N A_N (r)
+3      direct header, A_N (r)       direct header, A_N B_N (parallel)   direct footer (parallel)
+4      inverted functional, A_N     inverted functional, B_N A_N (r)    inverted functional
+5      inverted header, A (r)       inverted header, B A (r)            inverted footer (series)
+6      inverted footer, A           inverted footer, A B (parallel)     inverted header (parallel)
+=====  ===========================  ==================================  ==================================
 
 A device narrower than 0.30 um gets a 0.30 um Activ pad at each contact, and its gate keeps
 Gat.d from the pad. Metal1 runs at fixed levels, set by ``levels`` in ``layout/flsl.tcl``.
@@ -99,9 +102,11 @@ Level               y (um)          Use
 VSS rail            -0.22 to 0.22   VSS
 bottom track        0.44 to 0.60    N_LD and N_LI, and the VDD loop of a parallel header. M1.e from the rail
 N band contacts     1.125 to 1.285
-gap wire            1.575 to 1.785  Y and Y_N, on the grid line y = 1.68
-P band contacts     2.13 to 2.29
-top track           2.47 to 2.63    N_HD and N_HI, and the loop of a parallel footer
+gap tracks          1.465 to 1.625  inner nodes of nested networks, with Y or Y_N on the other track
+                    1.805 to 1.965
+gap wire            1.575 to 1.785  Y and Y_N, on the grid line y = 1.68, where the gap holds one wire
+P band contacts     2.145 to 2.305
+top track           2.485 to 2.645  N_HD and N_HI, and the loop of a parallel footer
 pin track           2.835 to 3.045  input pins, on the grid line y = 2.94
 VDD rail            3.56 to 4.00    VDD
 ==================  ==============  ==========================================================
@@ -109,12 +114,21 @@ VDD rail            3.56 to 4.00    VDD
 N_HD and N_HI run on the top track and N_LD and N_LI on the bottom track like local supply rails
 of the functional group. A header's or footer's contact reaches them across its empty band.
 
-Each gate has its own poly column. The columns of one input are joined by a poly link at one of
-four levels, top (3.43 to 3.56), gap (1.715 to 1.845), low (0.53 to 0.66) and bottom (0.22 to
-0.35). The top and bottom links keep Gat.d from the tie Activ. The plan picks the level of each
-input so that no link crosses a column of another input. flsl_inv_1 links A on top and A_N in
-the gap, and flsl_nand2_1 links A on top, B at the bottom, A_N low and B_N in the gap. Each
-input has one poly contact on a 0.30 um pad (2.79 to 3.09) under its Metal1 pin.
+Each gate has its own poly column. The columns of one input are joined by poly links at five
+levels, top (3.43 to 3.56), gap (1.715 to 1.845, above N end caps), gap low (1.585 to 1.715,
+below P end caps), low (0.53 to 0.66) and bottom (0.22 to 0.35), and by the input's Metal1 pin,
+which may hold several poly contacts. The top and bottom links keep Gat.d from the tie Activ. The
+plan picks the levels so that no link crosses a column of another input. flsl_inv_1 links A on
+top and A_N in the gap. flsl_nand2_1 links A on top, B at the bottom, A_N low and B_N in the gap.
+flsl_nor2_1 links A on top, B at the bottom, A_N in the low gap, and B_N low between its header
+and inverted functional columns and through its pin between its footer and inverted functional
+columns. Each poly contact sits on a 0.30 um pad (2.79 to 3.09) under the Metal1 pin.
+
+A plan names the leaves of the pull-down tree in their order, and the circuit file decides which
+input sits at each leaf, so the generator draws the same geometry whatever inputs a circuit file
+puts there. A plan may also give a network's gate order explicitly; the generator then walks the
+network's devices from the circuit file in that order and leaves the node between two series
+gates without a contact.
 
 We drew neither of the arrangements considered earlier.
 
@@ -136,10 +150,14 @@ found no violation in either cell. That run leaves out the antenna rules.
 Limits of this version
 ----------------------
 
-- Only single-level series or parallel networks are drawn. Nested networks (flsl_aoi21_1 and
-  larger) are refused by the generator.
-- The N band holds widths up to 0.385 um, where its Activ reaches 1.44 (NW.d). The plan check
-  does not test the wells, so a wider N band device passes it and only the DRC catches it.
+- Three-input cells (flsl_aoi21_1, flsl_oai21_1) are not drawn. Each rail of such a cell needs
+  a loop on the bottom track for its header and on the top track for its footer, so its
+  functional group must sit between them, and the true and complement groups then alternate
+  along the cell: three inputs, each with a column in three groups, cannot be joined by poly
+  links that do not cross. The cell would also be wider than 24 sites in this arrangement. The
+  next step is the double-height template or Metal2 links, to be decided with those cells.
+- The N band holds widths up to 0.385 um, where its Activ reaches 1.44 (NW.d). The generator
+  refuses a wider N band device.
 - With the other widths at their present values, the flsl_nand2_1 plan is refused above
   W_NH = 0.30 um and above W_PF = 0.39 um, where a gate column's end cap comes within Gat.b of
   another input's link or pad. Either plan is refused for a P band device wider than 0.66 um,
@@ -164,6 +182,7 @@ is drawn yet. The first one will be routed in a small test block before a larger
 
 Views written by Magic
 ----------------------
+
 
 Magic derives pSD from the P+ diffusion only, which stops short of the cell edges and gave
 pSD.b errors beside the kit's cells on a probe cell. ``scripts/psd_bands.py`` therefore adds the
