@@ -9,7 +9,7 @@ LAYOUT_DEPS := layout/flsl.tcl tech/template.tcl cells/sizing.tcl scripts/circui
 .PHONY: all schematics layout lef update-lef test clean
 .DELETE_ON_ERROR:
 
-all: schematics layout
+all: schematics layout block
 
 schematics: $(CELLS:%=cells/%.spice)
 
@@ -36,3 +36,4 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+include flow/block.mk

@@ -1,27 +1,31 @@
-"""Stream a routed DEF to GDS with the cells' own GDS in place of their LEF views."""
-
 import argparse
+import os
 import sys
 
 import klayout.db as db
 
-METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4", 67: "Metal5", 126: "TopMetal1", 134: "TopMetal2"}
-PIN_DATATYPE = 2
+METALS = (8, 10, 30, 50, 67, 126, 134)  # Metal1 to TopMetal2
 LABEL_DATATYPE = 25
 
 
 def stream(def_file, top_name, lef_files, gds_files, map_file):
+    missing = [file for file in [def_file, map_file, *lef_files, *gds_files] if not os.path.isfile(file)]
+    if missing:
+        raise SystemExit(f"missing input: {', '.join(missing)}")
     options = db.LoadLayoutOptions()
     options.lefdef_config.map_file = map_file
     options.lefdef_config.lef_files = lef_files
     options.lefdef_config.read_lef_with_def = False
     layout = db.Layout()
-    layout.read(def_file, options)
+    try:
+        layout.read(def_file, options)
+    except RuntimeError as error:
+        raise SystemExit(f"{def_file}: {error}")
     top = layout.cell(top_name)
     if top is None:
-        raise SystemExit(f"{def_file} holds no cell {top_name}")
+        raise SystemExit(f"{def_file} holds no design {top_name}")
 
-    # LEF views out, GDS in
+    # LEF VIEWS OUT, GDS IN
     for cell in layout.each_cell():
         if cell.cell_index() != top.cell_index() and not cell.name.startswith("VIA"):
             cell.clear()
@@ -39,21 +43,17 @@ def stream(def_file, top_name, lef_files, gds_files, map_file):
 
 
 def label_ports(layout, top):
-    """Copy each port's pin shapes and name onto drawing metal, where the decks look."""
+    """Repeat each port's name on its drawn metal. The kit's map puts DEF pin names on datatype 25 only."""
     for number in METALS:
-        pins, labels = layout.find_layer(number, PIN_DATATYPE), layout.find_layer(number, LABEL_DATATYPE)
-        if pins is None and labels is None:
-            continue
-        metal = layout.layer(number, 0)
-        if pins is not None:
-            top.shapes(metal).insert(top.shapes(pins))
+        labels = layout.find_layer(number, LABEL_DATATYPE)
         if labels is not None:
+            metal = layout.layer(number, 0)
             for shape in top.shapes(labels).each(db.Shapes.STexts):
                 top.shapes(metal).insert(shape.text)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Stream a routed DEF to GDS with each cell's own GDS in place of its LEF view.")
     parser.add_argument("--def", dest="def_file", required=True)
     parser.add_argument("--top", required=True)
     parser.add_argument("--lef", nargs="+", required=True)
@@ -63,7 +63,7 @@ def main():
     args = parser.parse_args()
     layout = stream(args.def_file, args.top, args.lef, args.gds, args.map)
     layout.write(args.out)
-    print(f"{args.out}: {sum(1 for _ in layout.each_cell())} cells")
+    print(f"{args.out}: {sum(1 for _ in layout.each_cell()) - 1} cells under {args.top}")
 
 
 if __name__ == "__main__":

@@ -1,9 +1,5 @@
-# Place and route one block of blocks/ with OpenROAD.
-# Usage: BLOCK=celltest openroad -exit -no_init flow/pnr.tcl
-
 namespace eval pnr {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable kit_lef_cell sg13g2_stdcell.lef
 
     # Own masters of a structural netlist, in order of first use
     proc own_masters {netlist} {
@@ -52,7 +48,8 @@ namespace eval pnr {
     }
 }
 
-if {[info commands read_lef] eq "" || [info exists ::pnr::procedures_only]} {
+# Plain tclsh reads the procedures alone.
+if {[info commands read_lef] eq ""} {
     return
 }
 
@@ -95,7 +92,7 @@ set own_gds [::pnr::views $own [file join $::pnr::root build gds] gds]
 
 # READ
 read_lef [file join $kit lef sg13g2_tech.lef]
-read_lef [file join $kit lef $::pnr::kit_lef_cell]
+read_lef [file join $kit lef sg13g2_stdcell.lef]
 read_lef [file join $::pnr::root lef flsl_sites.lef]
 foreach file $own_lef {
     read_lef $file
@@ -132,6 +129,7 @@ initialize_floorplan -site $::template::site_name \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 
 # TRACKS
+# Metal4 and Metal5 keep the pitches of the ORFS ihp-sg13g2 platform.
 set m2_pitch $::template::m2_pitch
 set m1_pitch $::template::m1_pitch
 make_tracks Metal1 -x_offset 0 -x_pitch $m2_pitch -y_offset 0 -y_pitch $m1_pitch
@@ -172,15 +170,13 @@ set_routing_layers -signal Metal2-Metal5 -clock Metal2-Metal5
 set_global_routing_layer_adjustment Metal2-Metal5 0.05
 global_route -congestion_iterations 50
 set drc_report [file join $out route_drc.rpt]
-detailed_route -droute_end_iter $route_iterations \
-    -output_drc $drc_report -verbose 1
+detailed_route -droute_end_iter $route_iterations -output_drc $drc_report -verbose 1
 set violations [detailed_route_num_drvs]
 if {$violations != 0} {
     error "detailed routing left $violations violations, listed in $drc_report"
 }
 
 # FILL
-# Decaps are kept out because their Metal1 breaks M1.b next to our cells.
 filler_placement {sg13g2_fill_1 sg13g2_fill_2}
 global_connect
 check_placement -verbose
@@ -192,7 +188,7 @@ write_verilog [file join $out 6_final.v]
 set python [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]
 exec $python [file join $::pnr::root flow def2gds.py] \
     --def [file join $out 6_final.def] --top $design \
-    --lef [file join $kit lef sg13g2_tech.lef] [file join $kit lef $::pnr::kit_lef_cell] \
+    --lef [file join $kit lef sg13g2_tech.lef] [file join $kit lef sg13g2_stdcell.lef] \
         [file join $::pnr::root lef flsl_sites.lef] {*}$own_lef \
     --gds [file join $kit gds sg13g2_stdcell.gds] {*}$own_gds \
     --map [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout tech sg13g2.map] \
@@ -203,8 +199,8 @@ set counts [dict create]
 foreach instance [$db_block getInsts] {
     dict incr counts [[$instance getMaster] getName]
 }
-puts "figure: core_area_um2 [format %.2f [expr {$core_width * $core_height}]] ($core_width x $core_height um)"
-puts "figure: die_area_um2 [format %.2f [expr {$die_width * $die_height}]] ($die_width x $die_height um)"
+puts [format "figure: core_area_um2 %.2f (%.2f x %.2f um)" [expr {$core_width * $core_height}] $core_width $core_height]
+puts [format "figure: die_area_um2 %.2f (%.2f x %.2f um)" [expr {$die_width * $die_height}] $die_width $die_height]
 foreach master [lsort [dict keys $counts]] {
     puts "figure: instances $master [dict get $counts $master]"
 }

@@ -37,7 +37,7 @@ module celltest (clk, rst_n, in_a, in_b, in_c, out_x, out_y, out_z, VDD, VSS);
     flsl_nand2_1 y_nand (.A(q1), .A_N(q1_n), .B(a), .B_N(a_n), .Y(q2), .Y_N(q2_n));
     flsl_inv_1   y_inv1 (.A(q2), .A_N(q2_n), .Y(q3), .Y_N(q3_n));
 
-    // CHAIN Z, joins the complement rails of X and Y
+    // CHAIN Z, NAND of X and Y
     // z_n has no load. It is the one rail of the block that ends in no register.
     flsl_nand2_1 z_nand (.A(p2), .A_N(p2_n), .B(q3), .B_N(q3_n), .Y(z), .Y_N(z_n));
 
