@@ -1,0 +1,557 @@
+package require tcltest 2.5
+namespace import -force ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root layout flsl.tcl]
+
+# A known miss is listed but not run unless asked for with -constraints knownMiss.
+testConstraint knownMiss [expr {"knownMiss" in [tcltest::configure -constraints]}]
+
+namespace eval layout_test {
+    variable cells {flsl_inv_1 flsl_nand2_1 flsl_nor2_1}
+
+    # The plan dict of a committed plan file, read in a child interpreter in
+    # which flsl::build only records its arguments.
+    proc plan_of {cell} {
+        set path [file join $::root layout $cell.tcl]
+        set channel [open $path r]
+        set script [read $channel]
+        close $channel
+        set child [interp create]
+        try {
+            $child eval {
+                proc source {args} {}
+                namespace eval flsl {}
+                proc flsl::build {cell plan} {set ::recorded [list $cell $plan]}
+            }
+            $child eval $script
+            lassign [$child eval {set ::recorded}] name plan
+        } finally {
+            interp delete $child
+        }
+        if {$name ne $cell} {error "$path builds $name, not $cell"}
+        return $plan
+    }
+
+    proc circuit_of {cell} {
+        return [circuit::read [file join $::root cells $cell.tcl]]
+    }
+
+    # Problem lines of a plan, empty when it lays out. Any error other than
+    # a rule break is passed on.
+    proc problems {cell plan} {
+        if {[catch {flsl::layout $cell $plan} message options]} {
+            set lines [split $message \n]
+            if {[lindex $lines 0] ne "$cell: layout plan breaks rules:"} {
+                return -options $options $message
+            }
+            return [lrange $lines 1 end]
+        }
+        return {}
+    }
+
+    # Rule, nets and distance of each problem, without the shapes.
+    proc heads {problems} {
+        return [lmap problem $problems {regsub {:.*$} $problem {}}]
+    }
+
+    proc shapes_of {layer {net *}} {
+        set found {}
+        foreach shape $flsl::shapes {
+            if {[lindex $shape 0] eq $layer && [string match $net [lindex $shape 5]]} {
+                lappend found $shape
+            }
+        }
+        return $found
+    }
+
+    proc round {value} {
+        return [format %.3f $value]
+    }
+
+    proc near {a b} {
+        return [expr {abs($a - $b) < 1e-9}]
+    }
+
+    proc gate_nets {circuit} {
+        set inputs [dict get $circuit inputs]
+        return [concat $inputs [lmap input $inputs {string cat $input _N}]]
+    }
+}
+
+# COMMITTED PLANS
+test layout-1.1 {flsl_inv_1 plan file lays out in plain tclsh} -body {
+    set width [source [file join $root layout flsl_inv_1.tcl]]
+    list [layout_test::round $width] [template::sites $width] [flsl::check] [flsl::check_access]
+} -result {6.240 13 {} {}}
+
+test layout-1.2 {flsl_nand2_1 plan file lays out in plain tclsh} -body {
+    set width [source [file join $root layout flsl_nand2_1.tcl]]
+    list [layout_test::round $width] [template::sites $width] [flsl::check] [flsl::check_access]
+} -result {9.120 19 {} {}}
+
+test layout-1.3 {flsl_nor2_1 plan file lays out in plain tclsh} -body {
+    set width [source [file join $root layout flsl_nor2_1.tcl]]
+    list [layout_test::round $width] [template::sites $width] [flsl::check] [flsl::check_access]
+} -result {9.600 20 {} {}}
+
+test layout-1.4 {plans read from their files lay out to the same widths} -body {
+    lmap cell $layout_test::cells {
+        layout_test::round [flsl::layout $cell [layout_test::plan_of $cell]]
+    }
+} -result {6.240 9.120 9.600}
+
+# DEVICES
+test layout-2.1 {transistor count from the geometry} -body {
+    lmap cell $layout_test::cells {
+        flsl::layout $cell [layout_test::plan_of $cell]
+        expr {[llength [layout_test::shapes_of nmos]] + [llength [layout_test::shapes_of pmos]]}
+    }
+} -result {8 16 16}
+
+test layout-2.2 {every gate is an input or its complement} -body {
+    set wrong {}
+    foreach cell $layout_test::cells {
+        set nets [layout_test::gate_nets [layout_test::circuit_of $cell]]
+        flsl::layout $cell [layout_test::plan_of $cell]
+        foreach shape [concat [layout_test::shapes_of nmos] [layout_test::shapes_of pmos]] {
+            if {[lindex $shape 5] ni $nets} {lappend wrong "$cell: $shape"}
+        }
+    }
+    set wrong
+} -result {}
+
+test layout-2.3 {gates drawn per input match the netlist devices} -body {
+    set differ {}
+    foreach cell $layout_test::cells {
+        set circuit [layout_test::circuit_of $cell]
+        set expected [lsort [lmap device [circuit::devices $circuit] {dict get $device gate}]]
+        flsl::layout $cell [layout_test::plan_of $cell]
+        set drawn [lsort [lmap shape [concat [layout_test::shapes_of nmos] [layout_test::shapes_of pmos]] {lindex $shape 5}]]
+        if {$drawn ne $expected} {lappend differ $cell $drawn $expected}
+    }
+    set differ
+} -result {}
+
+# PINS
+test layout-3.1 {every port has a label shape} -body {
+    set missing {}
+    foreach cell $layout_test::cells {
+        flsl::layout $cell [layout_test::plan_of $cell]
+        set named [lmap label $flsl::labels {lindex $label 0}]
+        foreach port [circuit::ports [layout_test::circuit_of $cell]] {
+            if {$port ni $named} {lappend missing "$cell $port"}
+        }
+    }
+    set missing
+} -result {}
+
+test layout-3.2 {every signal label holds two access points} -body {
+    set short {}
+    foreach cell $layout_test::cells {
+        flsl::layout $cell [layout_test::plan_of $cell]
+        set seen {}
+        foreach label $flsl::labels {
+            lassign $label net x0 y0 x1 y1
+            if {$net in {VDD VSS}} continue
+            lappend seen $net
+            set count [llength [template::access_points $x0 $y0 $x1 $y1]]
+            if {$count < $template::min_access} {lappend short "$cell $net $count"}
+        }
+        set signals [lsearch -all -inline -not -regexp [circuit::ports [layout_test::circuit_of $cell]] {^(VDD|VSS)$}]
+        if {[lsort -unique $seen] ne [lsort $signals]} {lappend short "$cell labels [lsort -unique $seen]"}
+    }
+    set short
+} -result {}
+
+# RULE LIMITS IN A PLAN
+namespace eval layout_test {
+
+    # Space from the Y gap wire to the first N_LD stem right of it.
+    proc wire_to_stem {} {
+        lassign [dict get [flsl::levels] gap_wire] g0 g1
+        set wire {}
+        foreach shape [shapes_of metal1 Y] {
+            if {[near [lindex $shape 2] $g0] && [near [lindex $shape 4] $g1]} {set wire $shape}
+        }
+        set stem {}
+        foreach shape [shapes_of metal1 N_LD] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$x0 > [lindex $wire 3] && $y0 < $g0 && $y1 > $g1 && ($stem eq "" || $x0 < [lindex $stem 1])} {
+                set stem $shape
+            }
+        }
+        if {$wire eq "" || $stem eq ""} {error "no Y gap wire with an N_LD stem right of it"}
+        return [expr {[lindex $stem 1] - [lindex $wire 3]}]
+    }
+
+    # Space from the poly column of the first PMOS gate of A down to the nearest
+    # N diffusion left of it.
+    proc column_to_diffusion {} {
+        set gate [lindex [shapes_of pmos A] 0]
+        set column {}
+        foreach shape [shapes_of poly A] {
+            lassign $shape layer x0 y0 x1 y1
+            if {$x0 == [lindex $gate 1] && $x1 == [lindex $gate 3] && $y0 < [dict get [flsl::levels] n_base]} {
+                set column $shape
+            }
+        }
+        set edge ""
+        foreach shape [shapes_of ndiff] {
+            set right [lindex $shape 3]
+            if {$column ne "" && $right <= [lindex $column 1] && ($edge eq "" || $right > $edge)} {set edge $right}
+        }
+        if {$edge eq ""} {error "no poly column of A beside an N diffusion"}
+        return [expr {[lindex $column 1] - $edge}]
+    }
+}
+
+# The shift of F_D that puts the N_LD stem exactly M1.b from the Y gap wire
+# is read from the geometry of the committed inverter.
+test layout-4.1 {Y gap wire to N_LD stem at M1.b and 0.005 um closer} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    flsl::layout flsl_inv_1 $plan
+    set shift [flsl::on_grid [expr {[dict get $plan gaps 1] - ([layout_test::wire_to_stem] - [template::rule M1.b])}]]
+    set at [layout_test::problems flsl_inv_1 [dict replace $plan gaps [list 1 $shift]]]
+    set spacing [layout_test::wire_to_stem]
+    set past [layout_test::problems flsl_inv_1 [dict replace $plan gaps [list 1 [expr {$shift - 0.005}]]]]
+    list $at [layout_test::round $spacing] [layout_test::heads $past]
+} -result {{} 0.180 {{M1 N_LD/Y 0.175 < 0.18}}}
+
+# PD_D and PU_D in groups of their own, with the A link at the low level, so
+# the column of the PU_D gate runs down past the PD_D diffusion. Moving PU_D
+# left brings that column to Gat.d from the PD_D contact pad.
+test layout-4.2 {poly column to Activ at Gat.d and 0.005 um closer} -body {
+    set plan {
+        groups {{PD_D} {{PU_D flip}} {F_D} {{H_D flip}} {PD_I PU_I} {{H_I flip}} {F_I}}
+        links {A low A_N gap}
+        pads {A {1 0} A_N {2 0}}
+        gaps {1 0.0}
+    }
+    flsl::layout flsl_inv_1 $plan
+    set shift [flsl::on_grid [expr {[template::rule Gat.d] - [layout_test::column_to_diffusion]}]]
+    set at [layout_test::problems flsl_inv_1 [dict replace $plan gaps [list 1 $shift]]]
+    set spacing [layout_test::column_to_diffusion]
+    set past [layout_test::problems flsl_inv_1 [dict replace $plan gaps [list 1 [expr {$shift - 0.005}]]]]
+    list $at [layout_test::round $spacing] [layout_test::heads $past]
+} -result {{} 0.070 {{poly A to Activ 0.065}}}
+
+# No plan of the current generator moves two poly shapes of different inputs
+# to within 0.005 um of Gat.b while the Metal1 rules hold. The committed nand2
+# has its B_N gap link exactly Gat.b above the A_N header column, and a header
+# 0.005 um wider raises that column by the same amount.
+test layout-4.3 {B_N link to A_N header column at Gat.b and 0.005 um closer} -setup {
+    set saved $sizing::W_NH
+} -body {
+    set plan [layout_test::plan_of flsl_nand2_1]
+    flsl::layout flsl_nand2_1 $plan
+    lassign [dict get [flsl::levels] link_gap] l0 l1
+    set nearest {}
+    set link {}
+    set poly [concat [layout_test::shapes_of poly] [layout_test::shapes_of pc]]
+    foreach a $poly {
+        if {[lindex $a 5] eq "B_N" && [layout_test::near [lindex $a 2] $l0] && [layout_test::near [lindex $a 4] $l1]} {
+            foreach b [layout_test::shapes_of poly A_N] {
+                set d [flsl::gap $a $b]
+                if {$link eq "" || $d < $link} {set link $d}
+            }
+        }
+        foreach b $poly {
+            if {[lindex $a 5] eq [lindex $b 5]} continue
+            set d [flsl::gap $a $b]
+            if {$nearest eq "" || $d < $nearest} {set nearest $d}
+        }
+    }
+    set sizing::W_NH [expr {$saved + 0.005}]
+    set past [layout_test::problems flsl_nand2_1 $plan]
+    list [layout_test::round $nearest] [layout_test::round $link] [layout_test::heads $past]
+} -cleanup {
+    set sizing::W_NH $saved
+} -result {0.180 0.180 {{GatPoly A_N/B_N 0.175}}}
+
+# PLAN CHECK ON DRAWN SHAPES
+test layout-5.1 {Metal1 of two nets at M1.b} -body {
+    set flsl::shapes {{metal1 0 0 0.16 1 A} {metal1 0.34 0 0.5 1 B}}
+    flsl::check
+} -result {}
+
+test layout-5.2 {Metal1 of two nets 0.005 um inside M1.b} -body {
+    set flsl::shapes {{metal1 0 0 0.16 1 A} {metal1 0.335 0 0.495 1 B}}
+    layout_test::heads [flsl::check]
+} -result {{M1 A/B 0.175 < 0.18}}
+
+test layout-5.3 {the same pair in the opposite order} -body {
+    set flsl::shapes {{metal1 0.335 0 0.495 1 B} {metal1 0 0 0.16 1 A}}
+    set inside [layout_test::heads [flsl::check]]
+    set flsl::shapes {{metal1 0.34 0 0.5 1 B} {metal1 0 0 0.16 1 A}}
+    list $inside [flsl::check]
+} -result {{{M1 B/A 0.175 < 0.18}} {}}
+
+test layout-5.4 {touching Metal1 of one net} -body {
+    set flsl::shapes {{metal1 0 0 0.16 1 A} {metal1 0.16 0 0.5 0.16 A}}
+    flsl::check
+} -result {}
+
+test layout-5.5 {Metal1 corners count by their diagonal} -body {
+    set flsl::shapes {{metal1 0 0 0.16 0.16 A} {metal1 0.268 0.304 0.5 0.5 B}}
+    set at [flsl::check]
+    set flsl::shapes {{metal1 0 0 0.16 0.16 A} {metal1 0.268 0.299 0.5 0.5 B}}
+    list $at [llength [flsl::check]]
+} -result {{} 1}
+
+test layout-5.6 {signal line beside a supply rail at M1.e and inside it} -body {
+    set result {}
+    foreach y {0.44 0.42} {
+        set rail {metal1 0 -0.22 2 0.22 VSS}
+        set line [list metal1 0.5 $y 0.66 1.2 Y]
+        set flsl::shapes [list $rail $line]
+        lappend result [layout_test::heads [flsl::check]]
+        set flsl::shapes [list $line $rail]
+        lappend result [layout_test::heads [flsl::check]]
+    }
+    set result
+} -result {{} {} {{M1 VSS/Y 0.200 < 0.22}} {{M1 Y/VSS 0.200 < 0.22}}}
+
+test layout-5.7 {narrow supply stem keeps M1.b} -body {
+    set flsl::shapes {{metal1 0 0 0.16 1 VDD} {metal1 0.34 0 0.5 1 Y}}
+    flsl::check
+} -result {}
+
+test layout-5.8 {GatPoly of two inputs at Gat.b and inside it, both orders} -body {
+    set result {}
+    foreach x {0.31 0.305} {
+        set a {poly 0 0 0.13 1 A}
+        set b [list poly $x 0 [expr {$x + 0.13}] 1 B]
+        set flsl::shapes [list $a $b]
+        lappend result [layout_test::heads [flsl::check]]
+        set flsl::shapes [list $b $a]
+        lappend result [layout_test::heads [flsl::check]]
+    }
+    set result
+} -result {{} {} {{GatPoly A/B 0.175}} {{GatPoly B/A 0.175}}}
+
+test layout-5.9 {poly to Activ at Gat.d and inside it} -body {
+    set result {}
+    foreach y {1.07 1.065} {
+        set flsl::shapes [list {ndiff 0 0 1 1 {}} [list poly 0.2 $y 0.33 2 A]]
+        lappend result [layout_test::heads [flsl::check]]
+    }
+    set result
+} -result {{} {{poly A to Activ 0.065}}}
+
+test layout-5.10 {poly contact to Activ at Cnt.e and inside it} -body {
+    set result {}
+    foreach x {1.14 1.135} {
+        set flsl::shapes [list [list pc $x 0 [expr {$x + 0.16}] 0.16 A] {pdiff 0 0 1 1 {}}]
+        lappend result [layout_test::heads [flsl::check]]
+    }
+    set result
+} -result {{} {{pc A to Activ 0.135}}}
+
+test layout-5.11 {poly over Activ is a gate only with a transistor of its input} -body {
+    set activ {ndiff 0 0 1 0.3 {}}
+    set poly {poly 0.4 -0.18 0.53 0.48 A}
+    set result {}
+    foreach fet [list {nmos 0.4 0 0.53 0.3 A} {nmos 0.4 0 0.53 0.3 B} {nmos 0.4 0 0.53 0.2 A}] {
+        set flsl::shapes [list $activ $poly $fet]
+        lappend result [llength [flsl::check]]
+    }
+    set flsl::shapes [list $activ $poly]
+    lappend result [layout_test::heads [flsl::check]]
+} -result {0 1 1 {{poly A crosses Activ outside a gate}}}
+
+test layout-5.12 {coordinate that is not a number} -body {
+    set flsl::shapes {{metal1 0 0 0.16 x A} {metal1 0.34 0 0.5 1 B}}
+    flsl::check
+} -returnCodes error -match glob -result {*non-numeric*}
+
+# STRIPS
+test layout-6.1 {single device} -body {
+    flsl::strip {role PD_D tree A upper Y lower N_LD}
+} -result {{c Y} {g A} {c N_LD}}
+
+test layout-6.2 {two devices in series} -body {
+    flsl::strip {role PD_D tree {series A B} upper Y lower N_LD}
+} -result {{c Y} {g A} {u PD_D_1} {g B} {c N_LD}}
+
+test layout-6.3 {two devices in parallel with the lower node in the middle} -body {
+    flsl::strip {role PU_D tree {parallel A B} upper N_HD lower Y} lower
+} -result {{c N_HD} {g A} {c Y} {g B} {c N_HD}}
+
+test layout-6.4 {two devices in parallel with the upper node in the middle} -body {
+    flsl::strip {role PU_D tree {parallel A B} upper N_HD lower Y} upper
+} -result {{c Y} {g A} {c N_HD} {g B} {c Y}}
+
+test layout-6.5 {three devices in parallel alternate the outer and inner node} -body {
+    flsl::strip {role PU_D tree {parallel A B C} upper N_HD lower Y}
+} -result {{c N_HD} {g A} {c Y} {g B} {c N_HD} {g C} {c Y}}
+
+test layout-6.6 {flip reverses the strip} -body {
+    list [flsl::strip {role PD_D tree {series A B} upper Y lower N_LD} lower 1] \
+        [flsl::strip {role PU_D tree {parallel A B} upper N_HD lower Y} upper 1]
+} -result {{{c N_LD} {g B} {u PD_D_1} {g A} {c Y}} {{c Y} {g B} {c N_HD} {g A} {c Y}}}
+
+test layout-6.7 {nested network without a gate order} -body {
+    flsl::strip {role PD_D tree {parallel {series A B} C} upper Y lower N_LD}
+} -returnCodes error -result {PD_D: nested networks are not drawn by this generator yet}
+
+namespace eval layout_test {
+    variable aoi [dict create role PD_D tree {parallel {series A B} C} upper Y lower N_LD]
+    variable aoi_devices [lmap device [circuit::devices {name aoi inputs {A B C} pulldown {parallel {series A B} C}}] {
+        if {![string match XPD_D_* [dict get $device name]]} continue
+        set device
+    }]
+}
+
+test layout-6.8 {nested network in a given gate order} -body {
+    list [flsl::strip_ordered $layout_test::aoi $layout_test::aoi_devices {A B C}] \
+        [flsl::strip_ordered $layout_test::aoi $layout_test::aoi_devices {B A C} N_LD]
+} -result {{{c Y} {g A} {u PD_D_1} {g B} {c N_LD} {g C} {c Y}} {{c N_LD} {g B} {u PD_D_1} {g A} {c Y} {g C} {c N_LD}}}
+
+test layout-6.9 {gate order one gate short} -body {
+    flsl::strip_ordered $layout_test::aoi $layout_test::aoi_devices {A B}
+} -returnCodes error -result {PD_D: the order names 2 gates, the network has 3}
+
+test layout-6.10 {gate order with a gate the network does not have} -body {
+    flsl::strip_ordered $layout_test::aoi $layout_test::aoi_devices {A B D}
+} -returnCodes error -result {PD_D: no device with gate D}
+
+test layout-6.11 {gate order that leaves the network} -body {
+    flsl::strip_ordered $layout_test::aoi $layout_test::aoi_devices {C B A} N_LD
+} -returnCodes error -result {PD_D: gates C B A do not form a path through the network}
+
+# PLAN ERRORS
+test layout-7.1 {unknown group option} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan groups [lreplace [dict get $plan groups] 0 0 {{PD_D wide} PU_D}]
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {PD_D: unknown option wide}
+
+test layout-7.2 {pull-down flipped without its pull-up} -body {
+    set plan [layout_test::plan_of flsl_nand2_1]
+    dict set plan groups [lreplace [dict get $plan groups] 0 0 {{PD_D flip} PU_D}]
+    flsl::layout flsl_nand2_1 $plan
+} -returnCodes error -result {PD_D PU_D: gate orders differ (B A / A B)}
+
+test layout-7.3 {pull-up flipped without its pull-down} -body {
+    set plan [layout_test::plan_of flsl_nand2_1]
+    dict set plan groups [lreplace [dict get $plan groups] 0 0 {PD_D {PU_D flip}}]
+    flsl::layout flsl_nand2_1 $plan
+} -returnCodes error -result {PD_D PU_D: gate orders differ (A B / B A)}
+
+test layout-7.4 {two networks in one band of a group} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan groups [lreplace [dict get $plan groups] 0 0 {PD_D H_D}]
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {two networks in the n band of one group}
+
+test layout-7.5 {input without a link level} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict unset plan links A_N
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: column 2 0 of A_N reaches neither a link to its pin nor the pin}
+
+test layout-7.6 {unknown link level} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan links A_N middle
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: unknown link level middle}
+
+test layout-7.7 {pad on a column the group does not have} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan pads A {0 5}
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: no column 0 5 for the pad of A}
+
+test layout-7.8 {pad on a group that the input does not gate} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan pads A {1 0}
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: no column 1 0 for the pad of A}
+
+test layout-7.9 {input without a pin pad} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict unset plan pads A_N
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: input A_N has no pin pad}
+
+test layout-7.10 {unknown stem target} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan targets {{0 n 0} nowhere}
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: unknown stem target nowhere}
+
+test layout-7.11 {plan that names one leaf of two} -body {
+    set plan [layout_test::plan_of flsl_nand2_1]
+    dict set plan inputs A
+    flsl::layout flsl_nand2_1 $plan
+} -returnCodes error -result {flsl_nand2_1: the plan names 1 leaves, the pull-down has 2}
+
+test layout-7.12 {cell without a circuit file} -body {
+    flsl::layout flsl_unknown_1 [layout_test::plan_of flsl_inv_1]
+} -returnCodes error -result "[file join $root cells flsl_unknown_1.tcl]: no such circuit file"
+
+# The N band ends at 1.44 um and starts at 1.055 um, so 0.385 um is the widest
+# header it holds.
+test layout-7.13 {widest header the N band holds} -setup {
+    set saved $sizing::W_NH
+} -body {
+    set sizing::W_NH 0.385
+    set result [catch {flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]} message]
+    list $result [string match "*N band*" $message]
+} -cleanup {
+    set sizing::W_NH $saved
+} -result {0 0}
+
+test layout-7.14 {header 0.005 um wider than the N band holds} -setup {
+    set saved $sizing::W_NH
+} -body {
+    set sizing::W_NH 0.39
+    flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]
+} -cleanup {
+    set sizing::W_NH $saved
+} -returnCodes error -result {flsl_inv_1: H_D is 0.39 um wide, the N band ends at 1.44 um}
+
+test layout-7.15 {header of 0.40 um} -setup {
+    set saved $sizing::W_NH
+} -body {
+    set sizing::W_NH 0.40
+    flsl::layout flsl_nand2_1 [layout_test::plan_of flsl_nand2_1]
+} -cleanup {
+    set sizing::W_NH $saved
+} -returnCodes error -result {flsl_nand2_1: H_D is 0.40 um wide, the N band ends at 1.44 um}
+
+# KNOWN MISSES
+# A plan that leaves out a network lays out today as a cell without it.
+test layout-8.1 {plan without the F_I network} -constraints knownMiss -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan groups [lrange [dict get $plan groups] 0 end-1]
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -match glob -result {flsl_inv_1: *F_I*}
+
+# Links and pads are read only for inputs that have gate columns, so an entry
+# under a name the cell does not have is dropped without a word.
+test layout-8.2 {pad for an input the cell does not have} -constraints knownMiss -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan pads C {0 0}
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -match glob -result {flsl_inv_1: *C*}
+
+test layout-8.3 {link for an input the cell does not have} -constraints knownMiss -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan links C top
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -match glob -result {flsl_inv_1: *C*}
+
+# The check passes shapes on a layer it does not know, and an empty list.
+test layout-8.4 {shape on a misspelt layer} -constraints knownMiss -body {
+    set flsl::shapes {{metall 0 0 0.16 1 A} {metal1 0.2 0 0.36 1 B}}
+    flsl::check
+} -returnCodes error -match glob -result {*metall*}
+
+test layout-8.5 {no shapes} -constraints knownMiss -body {
+    set flsl::shapes {}
+    flsl::check
+} -returnCodes error -match glob -result {*}
+
+cleanupTests
