@@ -90,7 +90,10 @@ First review
      - Serious
      - A structural test block that uses every row cell is routed first. The accumulate stage later
        joins it as an instance.
-     - The structural test block ``blocks/celltest``. Not built yet, on the pending list.
+     - The structural test block ``blocks/celltest`` (kit flip-flops and clock inverters around
+       chains of every drawn row cell), placed and routed by ``flow/pnr.tcl``; the ``routed`` check
+       of ``signoff run signoff/flsl.toml`` passes its DRC and LVS. Cells not drawn yet join it as
+       they are drawn.
    * - 8. Block data inputs have no complement rail
      - x[7:0] arrive on one rail and feed XOR terms that need x_N. Nothing drives x_N, so Icarus
        shows X and routed LVS finds floating inputs.

@@ -236,10 +236,10 @@ test layout-4.2 {poly column to Activ at Gat.d and 0.005 um closer} -body {
     list $at [layout_test::round $spacing] [layout_test::heads $past]
 } -result {{} 0.070 {{poly A to Activ 0.065}}}
 
-# No plan of the current generator moves two poly shapes of different inputs
-# to within 0.005 um of Gat.b while the Metal1 rules hold. The committed nand2
-# has its B_N gap link exactly Gat.b above the A_N header column, and a header
-# 0.005 um wider raises that column by the same amount.
+# Links sit at fixed levels and the contacts between columns keep Metal1
+# tighter than poly, so the plans tried gave no GatPoly case past the limit.
+# The committed nand2 has its B_N gap link exactly Gat.b above the A_N header
+# column, and a header 0.005 um wider raises that column by the same amount.
 test layout-4.3 {B_N link to A_N header column at Gat.b and 0.005 um closer} -setup {
     set saved $sizing::W_NH
 } -body {
@@ -299,9 +299,9 @@ test layout-5.5 {Metal1 corners count by their diagonal} -body {
     list $at [llength [flsl::check]]
 } -result {{} 1}
 
-test layout-5.6 {signal line beside a supply rail at M1.e and inside it} -body {
+test layout-5.6 {signal line beside a supply rail at M1.e and inside it, both orders} -body {
     set result {}
-    foreach y {0.44 0.42} {
+    foreach y {0.44 0.435 0.42} {
         set rail {metal1 0 -0.22 2 0.22 VSS}
         set line [list metal1 0.5 $y 0.66 1.2 Y]
         set flsl::shapes [list $rail $line]
@@ -310,7 +310,7 @@ test layout-5.6 {signal line beside a supply rail at M1.e and inside it} -body {
         lappend result [layout_test::heads [flsl::check]]
     }
     set result
-} -result {{} {} {{M1 VSS/Y 0.200 < 0.22}} {{M1 Y/VSS 0.200 < 0.22}}}
+} -result {{} {} {{M1 VSS/Y 0.215 < 0.22}} {{M1 Y/VSS 0.215 < 0.22}} {{M1 VSS/Y 0.200 < 0.22}} {{M1 Y/VSS 0.200 < 0.22}}}
 
 test layout-5.7 {narrow supply stem keeps M1.b} -body {
     set flsl::shapes {{metal1 0 0 0.16 1 VDD} {metal1 0.34 0 0.5 1 Y}}

@@ -31,7 +31,7 @@ signoff run signoff/flsl.toml    # sign-off, from the repository root
 bash .ci/run                     # the CI run
 ```
 
-`make` builds the schematics, the layouts (as `build/gds/CELL.gds`) and the LEF. `make test` runs `tclsh tests/all.tcl`, whose last line is `N passed, N failed`. A sign-off run takes minutes and is best started in the background. `.ci/run` installs the packages it needs, builds, runs the tests and the sign-off, and prints `signoff/pending`.
+`make` builds the schematics, the layouts (as `build/gds/CELL.gds`), the LEF and the routed test block (`build/block/celltest/`). `make test` runs `tclsh tests/all.tcl`, whose last line is `N passed, N failed`. A sign-off run takes minutes and is best started in the background. `.ci/run` installs the packages it needs, builds, runs the tests and the sign-off, and prints `signoff/pending`.
 
 ## Repository layout
 
@@ -44,6 +44,8 @@ bash .ci/run                     # the CI run
 | `layout/` | Magic Tcl layout generators |
 | `lef/` | LEF written from the layout |
 | `verilog/` | cell models |
+| `blocks/` | structural test block `celltest` |
+| `flow/` | OpenROAD place-and-route script and the DEF-to-GDS merge |
 | `signoff/` | `flsl.toml` and `pending` |
 | `tests/` | tcltest suite, with inputs written here in `tests/cases`, files taken from elsewhere in `tests/fixtures` and the planted-fault patches in `tests/faults` |
 | `doc/` | design notes |
@@ -56,5 +58,6 @@ Nothing under `build/` is committed.
 |---|---|---|---|
 | flsl_inv_1 | !A | !A_N | 8 |
 | flsl_nand2_1 | !(A & B) | !(A_N \| B_N) | 16 |
+| flsl_nor2_1 | !(A \| B) | !(A_N & B_N) | 16 |
 
-These two cells are drawn now. Their areas are given in `doc/cells.rst`.
+These three cells are drawn now; flsl_aoi21_1 and flsl_oai21_1 are not yet. Their areas are given in `doc/cells.rst`.
