@@ -281,8 +281,18 @@ namespace eval flsl {
 
         # groups and x positions
         set groups {}
+        set drawn {}
         foreach spec [dict get $plan groups] {
+            foreach part $spec {
+                set role [lindex $part 0]
+                if {![dict exists $networks $role]} {error "$cell: the plan names no network $role"}
+                if {$role in $drawn} {error "$cell: the plan draws $role twice"}
+                lappend drawn $role
+            }
             lappend groups [place_group [build_group $networks $devices $spec]]
+        }
+        foreach role [dict keys $networks] {
+            if {$role ni $drawn} {error "$cell: the plan leaves out $role"}
         }
         set extra [plan_value $plan gaps]
         set x 0.26
@@ -437,6 +447,11 @@ namespace eval flsl {
         set links [plan_value $plan links]
         set pads [plan_value $plan pads]
         set cores [dict create]
+        foreach key {links pads} {
+            foreach input [dict keys [plan_value $plan $key]] {
+                if {![dict exists $columns $input]} {error "$cell: $key name $input, which gates nothing in the cell"}
+            }
+        }
         dict for {input cols} $columns {
             set joined [dict create]
             set entries [expr {[dict exists $links $input] ? [dict get $links $input] : {}}]
@@ -684,11 +699,14 @@ namespace eval flsl {
         set metal {}
         set poly {}
         set activ {}
+        if {[llength $shapes] == 0} {error "no shapes to check"}
         foreach s $shapes {
             switch -- [lindex $s 0] {
                 metal1 {lappend metal $s}
                 poly - pc {lappend poly $s}
                 ndiff - pdiff - psd - nsd {lappend activ $s}
+                nmos - pmos - ndc - pdc - psc - nsc - nwell {}
+                default {error "unknown layer [lindex $s 0] in [list $s]"}
             }
         }
         set n [llength $metal]

@@ -10,7 +10,7 @@ proc clean {text} {
         if {$word eq "LAYER"} {
             set skip [expr {[lindex [string trim $line] 1] eq "GatPoly"}]
             if {$skip} continue
-        } elseif {$word ne "RECT"} {
+        } elseif {$word ni {RECT POLYGON}} {
             set skip 0
         }
         if {$skip} continue

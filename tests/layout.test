@@ -521,37 +521,45 @@ test layout-7.15 {header of 0.40 um} -setup {
     set sizing::W_NH $saved
 } -returnCodes error -result {flsl_nand2_1: H_D is 0.40 um wide, the N band ends at 1.44 um}
 
-# KNOWN MISSES
-# A plan that leaves out a network lays out today as a cell without it.
-test layout-8.1 {plan without the F_I network} -constraints knownMiss -body {
+# PLAN COMPLETENESS
+test layout-8.1 {plan without the F_I network} -body {
     set plan [layout_test::plan_of flsl_inv_1]
     dict set plan groups [lrange [dict get $plan groups] 0 end-1]
     flsl::layout flsl_inv_1 $plan
 } -returnCodes error -match glob -result {flsl_inv_1: *F_I*}
 
-# Links and pads are read only for inputs that have gate columns, so an entry
-# under a name the cell does not have is dropped without a word.
-test layout-8.2 {pad for an input the cell does not have} -constraints knownMiss -body {
+test layout-8.2 {pad for an input the cell does not have} -body {
     set plan [layout_test::plan_of flsl_inv_1]
     dict set plan pads C {0 0}
     flsl::layout flsl_inv_1 $plan
 } -returnCodes error -match glob -result {flsl_inv_1: *C*}
 
-test layout-8.3 {link for an input the cell does not have} -constraints knownMiss -body {
+test layout-8.3 {link for an input the cell does not have} -body {
     set plan [layout_test::plan_of flsl_inv_1]
     dict set plan links C top
     flsl::layout flsl_inv_1 $plan
 } -returnCodes error -match glob -result {flsl_inv_1: *C*}
 
-# The check passes shapes on a layer it does not know, and an empty list.
-test layout-8.4 {shape on a misspelt layer} -constraints knownMiss -body {
+test layout-8.4 {shape on a misspelt layer} -body {
     set flsl::shapes {{metall 0 0 0.16 1 A} {metal1 0.2 0 0.36 1 B}}
     flsl::check
 } -returnCodes error -match glob -result {*metall*}
 
-test layout-8.5 {no shapes} -constraints knownMiss -body {
+test layout-8.5 {no shapes} -body {
     set flsl::shapes {}
     flsl::check
-} -returnCodes error -match glob -result {*}
+} -returnCodes error -result {no shapes to check}
+
+test layout-8.6 {a network drawn twice} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan groups [concat [dict get $plan groups] {{F_I}}]
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: the plan draws F_I twice}
+
+test layout-8.7 {an unknown network} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan groups [concat [lrange [dict get $plan groups] 0 end-1] {{PX_D}}]
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: the plan names no network PX_D}
 
 cleanupTests

@@ -246,6 +246,16 @@ test lef-3.4 {missing input file} -setup {
     list [expr {$status != 0}] [string match "*couldn't open*absent.lef*" $output] [file exists $out]
 } -result {1 1 0}
 
+test lef-3.6 {a GatPoly polygon is dropped with its layer} -setup {
+    set out [file join [temporaryDirectory] polygon_clean.lef]
+} -body {
+    lef_test::clean [lef_test::case gatpoly_polygon.lef] $out
+    set text [lef_test::text $out]
+    list [regexp -nocase gatpoly $text] [regexp POLYGON $text] [regexp {RECT 0.335 2.835 1.105 3.045} $text]
+} -cleanup {
+    file delete $out
+} -result {0 0 1}
+
 test lef-3.5 {one argument} -body {
     lef_test::clean [lef_test::case gatpoly.lef]
 } -result {2 {usage: tclsh scripts/lefclean.tcl IN.lef OUT.lef}}
