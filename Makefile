@@ -1,4 +1,5 @@
 CELLS    := flsl_inv_1 flsl_nand2_1 flsl_nor2_1
+CIRCUITS := $(CELLS) flsl_aoi21_1 flsl_oai21_1
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
@@ -11,7 +12,7 @@ LAYOUT_DEPS := layout/flsl.tcl tech/template.tcl cells/sizing.tcl scripts/circui
 
 all: schematics layout block
 
-schematics: $(CELLS:%=cells/%.spice)
+schematics: $(CIRCUITS:%=cells/%.spice)
 
 cells/%.spice: cells/%.tcl cells/sizing.tcl scripts/circuit.tcl scripts/schematic.tcl
 	tclsh scripts/schematic.tcl $*

@@ -66,6 +66,8 @@ file delete -force $runner::scratch
 
 # SUMMARY
 lassign $runner::totals passed failed
+# a file that could not be sourced counts as one failed test
+incr failed [llength $runner::broken]
 if {[llength $runner::sourced] == 0} {
     puts "no test files matched [tcltest::matchFiles] in [tcltest::testsDirectory]"
 }
