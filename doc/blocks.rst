@@ -44,7 +44,7 @@ Building
 
 ``make block`` runs ``flow/pnr.tcl`` in OpenROAD for each block and writes
 ``build/block/celltest/6_final.odb``, ``6_final.def``, ``6_final.v``, ``6_final.gds`` and the
-log ``pnr.log``. It can also be run by hand::
+log ``pnr.log``. It can also be run on its own::
 
     BLOCK=celltest openroad -exit -no_init flow/pnr.tcl
 

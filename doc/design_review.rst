@@ -143,7 +143,8 @@ Later cases
      - Serious
      - abstol and chgtol are set in ``[spice] options`` beside gmin, below the smallest current and
        node charge of the chain.
-     - Held. On a 20-stage schematic chain at tt, 0.30 V, 25 C and a 10 us maximum step, tightening
+     - Held. On a 20-stage schematic chain at tt, 0.30 V, 25 C and a 10 us maximum step (a probe
+       deck run once outside the repository and not kept), tightening
        the tolerances from their defaults to abstol = 1e-16 A and chgtol = 1e-19 C moved the stage
        crossing times by up to 9 %, and a further tenfold cut by at most 0.33 %. Both are now in
        ``[spice] options``. ``tests/spice.test`` lowers the tolerances and the maximum step tenfold

@@ -119,7 +119,7 @@ def main():
     for path in sys.argv[2:]:
         try:
             problems += check(path, t)
-        except Exception as error:  # an unreadable file is a failure, not a skip
+        except Exception as error:  # an unreadable file fails the run
             problems.append(f"{path}: cannot be read ({error})")
     for line in problems:
         print(line)

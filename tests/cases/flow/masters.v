@@ -1,4 +1,4 @@
-// Netlist case: own masters in order of first use, kit cells skipped.
+// Netlist case: own masters in order of first use, kit cells left out.
 module masters (a, a_n, b, b_n, y);
     input a, a_n, b, b_n;
     output y;
