@@ -7,7 +7,7 @@ BUILD    := build
 
 LAYOUT_DEPS := layout/flsl.tcl tech/template.tcl cells/sizing.tcl scripts/circuit.tcl scripts/psd_bands.py scripts/lefclean.tcl
 
-.PHONY: all schematics layout lef update-lef test clean
+.PHONY: all schematics layout update-lef test clean
 .DELETE_ON_ERROR:
 
 all: schematics layout block
@@ -37,4 +37,5 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
 include flow/block.mk
