@@ -13,7 +13,7 @@ namespace eval flsl {
     # the device strips. The route tracks above the P band and below the N band
     # carry the rail-like nodes N_HD, N_HI (top) and N_LD, N_LI (bottom), the gap
     # between the bands carries the outputs, and poly links join the gate columns
-    # of one input at four levels.
+    # of one input at five levels.
     proc levels {} {
         set r [dict create]
         set rail [expr {$template::rail_width / 2.0}]
@@ -82,7 +82,7 @@ namespace eval flsl {
             set members [lrange $tree 1 end]
             foreach member $members {
                 if {[llength $member] != 1} {
-                    error "$role: nested networks are not drawn by this generator yet"
+                    error "$role: a nested network needs a gate order in the plan"
                 }
             }
             if {$kind eq "series"} {

@@ -393,7 +393,7 @@ test layout-6.6 {flip reverses the strip} -body {
 
 test layout-6.7 {nested network without a gate order} -body {
     flsl::strip {role PD_D tree {parallel {series A B} C} upper Y lower N_LD}
-} -returnCodes error -result {PD_D: nested networks are not drawn by this generator yet}
+} -returnCodes error -result {PD_D: a nested network needs a gate order in the plan}
 
 namespace eval layout_test {
     variable aoi [dict create role PD_D tree {parallel {series A B} C} upper Y lower N_LD]
