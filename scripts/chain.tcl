@@ -216,10 +216,23 @@ namespace eval chain {
 
     # RUN
     proc run {config directory} {
-        variable kit
-
         set deck [deck $config]
         set expected [names $config]
+        set log [ngspice $deck $directory chain]
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        if {[catch {parse $text $expected} results]} {
+            error "$results, see $log"
+        }
+        return $results
+    }
+
+    # One ngspice batch run of a deck in a fresh run folder, with the kit's
+    # .spiceinit and one thread. Returns the path of the log.
+    proc ngspice {deck directory name} {
+        variable kit
+
         if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
             error "PDK_ROOT is not set"
         }
@@ -227,8 +240,8 @@ namespace eval chain {
         if {![file isfile $init]} {
             error "$init: no such file"
         }
-        set ngspice [auto_execok ngspice]
-        if {$ngspice eq ""} {
+        set program [auto_execok ngspice]
+        if {$program eq ""} {
             error "ngspice not found on PATH"
         }
         if {[file exists $directory]} {
@@ -241,20 +254,20 @@ namespace eval chain {
         set channel [open [file join $directory .spiceinit] a]
         puts $channel "set num_threads=1"
         close $channel
-        set channel [open [file join $directory chain.cir] w]
+        set channel [open [file join $directory $name.cir] w]
         puts -nonewline $channel $deck
         close $channel
 
         # NGSPICE
         # ngspice reads .spiceinit from its working directory, so the run
         # changes into the run folder and back.
-        set log [file join $directory chain.log]
+        set log [file join $directory $name.log]
         set here [pwd]
         cd $directory
         try {
             set status [catch {
                 exec env PDK_ROOT=$::env(PDK_ROOT) PDK=$kit OMP_NUM_THREADS=1 \
-                    {*}$ngspice -b chain.cir >& $log
+                    {*}$program -b $name.cir >& $log
             } message options]
         } finally {
             cd $here
@@ -266,14 +279,7 @@ namespace eval chain {
             }
             error "ngspice did not run: $message"
         }
-
-        set channel [open $log r]
-        set text [read $channel]
-        close $channel
-        if {[catch {parse $text $expected} results]} {
-            error "$results, see $log"
-        }
-        return $results
+        return $log
     }
 
     # RESULTS

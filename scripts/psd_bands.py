@@ -2,32 +2,21 @@
 
 Magic derives pSD from the P+ diffusion alone, which stops short of the cell
 edges, so the bands are drawn across the full width as in the kit's cells.
-Usage: psd_bands.py CELL.gds
+Usage: psd_bands.py ROOT CELL.gds
 """
-import re
-import subprocess
 import sys
 
 import klayout.db as db
 
-
-def template_numbers(root):
-    script = (
-        f"source {root}/tech/template.tcl; "
-        "puts [list $template::psd_pmos_y $template::psd_tap_y $template::psd_overhang]"
-    )
-    out = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True).stdout
-    words = re.findall(r"-?\d+\.?\d*", out)
-    pmos = (float(words[0]), float(words[1]))
-    tap = (float(words[2]), float(words[3]))
-    return pmos, tap, float(words[4])
+from gdscheck import template
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: psd_bands.py ROOT CELL.gds")
     root, path = sys.argv[1], sys.argv[2]
-    pmos, tap, overhang = template_numbers(root)
+    t = template(root)
+    pmos, tap, overhang = t["psd_pmos_y"], t["psd_tap_y"], t["psd_overhang"]
     layout = db.Layout()
     layout.read(path)
     top = layout.top_cell()

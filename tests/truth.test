@@ -40,7 +40,7 @@ proc vectors {count} {
 # One ngspice run per cell: an operating point for each vector, printed as
 # y<k> and yn<k>.
 proc solve {cell {netlist {}}} {
-    global root scratch vdd options env
+    global root scratch vdd options
     if {$netlist eq ""} {set netlist [file join $root cells $cell.spice]}
     set circuit [circuit::read [file join $root cells $cell.tcl]]
     set inputs [dict get $circuit inputs]
@@ -61,24 +61,12 @@ proc solve {cell {netlist {}}} {
         incr k
     }
     append deck ".endc\n.end\n"
-    set folder [file join $scratch $cell-[incr ::runs]]
-    file mkdir $folder
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
-    set channel [open [file join $folder truth.cir] w]
-    puts -nonewline $channel $deck
-    close $channel
-    set here [pwd]
-    cd $folder
-    try {
-        exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b truth.cir 2>@1
-    } on error {message} {
-        error "$cell: ngspice failed: [string range $message 0 300]"
-    } on ok {output} {
-    } finally {
-        cd $here
+    set log [chain::ngspice $deck [file join $scratch $cell-[incr ::runs]] truth]
+    set f [open $log]
+    set output [read $f]
+    close $f
+    if {[regexp -line {^.*[Ee]rror.*$} $output line]} {
+        error "$cell: ngspice reported \"$line\""
     }
     set levels {}
     foreach {- y yn} [regexp -all -inline {v\(y\) = (\S+)\s+v\(y_n\) = (\S+)} $output] {
