@@ -5,7 +5,7 @@ namespace eval template {
     variable site_width    0.48
     variable row_height    3.78
     variable double_site   FLSLDoubleSite
-    variable double_height 7.56
+    variable double_height 7.56          ;# VSS, VDD, VSS rails at 0, row_height, double_height
 
     # SUPPLY RAILS
     variable rail_layer    Metal1
@@ -26,6 +26,13 @@ namespace eval template {
     variable psd_pmos_y    {1.76 3.60}
     variable psd_tap_y     {-0.18 0.18}
     variable psd_overhang  0.07
+
+    # DOUBLE-HEIGHT ROWS
+    # The upper row is the lower one mirrored about y = row_height.
+    variable double_nwell_y {1.75 5.81}
+    variable tie_gap_half   0.33         ;# middle tie Activ cut xc -/+ 0.33 around a left-out contact at xc
+    variable crossing_offset 0.195       ;# GatPoly crossings centred at xc -/+ 0.195
+    variable crossing_width 0.13
 
     # TAP STRIPS
     variable tap_height    0.30          ;# Activ strip centred on each rail
