@@ -1,4 +1,4 @@
-CELLS    := flsl_inv_1 flsl_nand2_1 flsl_nor2_1
+CELLS    := flsl_inv_1 flsl_nand2_1 flsl_nor2_1 flsl_aoi21_1 flsl_oai21_1
 CIRCUITS := $(CELLS) flsl_aoi21_1 flsl_oai21_1
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

@@ -2,13 +2,18 @@ Design review
 =============
 
 The plan (GULLS architecture) was reviewed once, before any design work. The review was split by
-kind of failure, with a separate engineer for each kind: ordinary operation, limits and mode
-changes, and budgets. Each kind was followed across the whole design with short ngspice, Yosys and
-OpenROAD probes on schematic netlists at the start widths (W_NL = W_PL = 0.15 um, W_NH = W_PF = 0.30 um,
-L = 0.13 um). The plan was changed as each fix below says.
+kind of failure: ordinary operation, limits and mode changes, and budgets. Each kind was followed
+across the whole design with short ngspice, Yosys and OpenROAD probes on schematic netlists at the
+start widths (W_NL = W_PL = 0.15 um, W_NH = W_PF = 0.30 um, L = 0.13 um). The plan was changed as
+each fix below says.
 
 A second set of cases came later from reading the plan and the specification. No simulation was run
 for them.
+
+After the first three cells were drawn, the plan was changed to allow Metal2 links in single-height
+cells, so that flsl_aoi21_1 and flsl_oai21_1 could be drawn. That change was reviewed again with
+probes, and so was the split by input polarity that replaced it. Findings 10 to 16 come from these
+two rounds.
 
 The covered-by column names what exists in the repository now, or the part that will cover the case
 once it is built.
@@ -58,15 +63,16 @@ First review
        tighter tolerances and 7 % with a tenfold smaller maximum step (10 us base); those two cases
        are listed misses until the chain bench, on the pending list, sets its step from the stage
        delay.
-   * - 4. Inputs of double-height cells cannot cross the middle rail
+   * - 4. Inputs of double-height cells cannot cross the middle rail (superseded)
      - Every input of a double-height aoi22 gates devices in both rows. Metal1 across the VDD rail
        shorts, poly across the NWell tie forms a device, and OpenROAD routes to only one piece of a
        split pin, so the other row floats.
      - Serious
-     - One poly column per input runs through both rows and passes under the middle VDD rail through
-       a gap in the middle NWell tie. aoi22 and oai22 are expected to stay single-height.
-     - Double-height template in ``doc/template.rst``. Routed LVS of a test block with the first
-       double-height cell, not built yet, on the pending list.
+     - Superseded by findings 12 and 15 (section Three-input cells). The fix had one poly column per
+       input through both rows, under the middle VDD rail through a gap in the middle NWell tie, and
+       kept aoi22 and oai22 single-height. The rows are now split by input polarity, so no input
+       crosses the middle rail.
+     - Superseded. See findings 12 and 15.
    * - 5. The leakage split cannot close
      - flsl_inv_1 with A = 1 at tt 1.2 V draws 1.16 pA from VDD, its inputs carry -0.95 and +1.17 pA
        of gate current, and the per-device sum is 4.41 pA. At 0.3 V it draws 69 fA from VDD and
@@ -173,3 +179,112 @@ Later cases
        few random cycles. Coverage is checked in Icarus, and the budget comes from measured points
        per cycle.
      - Not built yet. The rule is recorded on the pending list.
+
+Three-input cells
+-----------------
+
+The first round read the generator, the kit's rules and its LEFs, and ran two probes: the generator
+on new circuit files for nand3, nand4, aoi21 and aoi22, and one Magic ``lef write`` of a Metal1 port
+joined by Via1 to a Metal2 strip. Findings 10 to 14 come from it. The plan then put every cell with
+three or more inputs on two rows split by input polarity (GULLS architecture, section Cells with
+three or more inputs). The second round checked that split with a placement probe in OpenROAD:
+20 copies of a 14-site double-height dummy macro with four Metal2 jumpers each, placed among
+20 sg13g2_inv_1 on the floorplan and power grid that ``flow/pnr.tcl`` builds. Findings 15 and 16
+come from it.
+
+Finding 4 of the first review and findings 13 and 14 are superseded. The four cross-row nets now
+pass under the middle VDD rail in GatPoly through gaps in the middle NWell tie, and the rows are
+split by input polarity, so no cell carries Metal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 32 8 26 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10. No cell with three or four inputs fits in 24 sites on one row
+     - Counted with the generator's spacings (0.57 um for a functional column, 0.51 um for a
+       contacted header or footer device, 0.51 or 0.39 um between groups), nand3 and nor3 take
+       25 sites, aoi21 and oai21 about 26, and nand4, nor4, aoi22 and oai22 take 31. The 12 to 16
+       sites the plan expected for aoi22 are fewer than the 19 of the drawn flsl_nand2_1.
+     - Serious
+     - Every cell with three or more inputs is double-height, with its rows split by input polarity
+       (GULLS architecture, section Cells with three or more inputs).
+     - Every cell with three or more inputs is double-height. The cell table in ``doc/cells.rst``
+       gives the sites and rows of each cell, and the routed test block ``blocks/celltest`` places
+       flsl_aoi21_1 and flsl_oai21_1 on FLSLDoubleSite rows.
+   * - 11. Vertical Metal2 links add no horizontal room
+     - In the group arrangement of nand3, five nets must get past the direct footer group, and a
+       functional group leaves room for three (top link, bottom link and pin track). nand4 needs
+       seven. Each extra crossing takes 1.7 to 2.3 um of horizontal Metal2 and blocks 4 to 5 Metal2
+       tracks.
+     - Serious
+     - Single-height cells keep Metal1 as their only metal. Each row of a double-height cell holds
+       the devices of one input polarity, so true and complement groups no longer alternate, and
+       only the four cross-row nets pass the middle rail (in GatPoly since finding 15).
+     - Single-height cells are Metal1 only and double-height rows are split by input polarity.
+       ``scripts/gdscheck.py`` fails any cell that contains Metal2 or Via1, and flsl_aoi21_1 and
+       flsl_oai21_1 pass drc, lvs and abutment in ``signoff run signoff/flsl.toml``.
+   * - 12. One poly column per input through both rows brings the crossing back
+     - An inverter drawn double-height with the direct rail in the lower row has A on the lower
+       functional group and on the upper header (N band) and footer (P band). The VDD stem of that
+       header and the VSS stem of that footer then cross each other and cross N_HI and N_LI.
+     - Serious
+     - The rows are split by input polarity instead of by rail, so no input crosses the middle rail.
+       Only the four local nets that join the rows cross it, in GatPoly since finding 15 (GULLS
+       architecture, section Cells with three or more inputs).
+     - No input crosses the middle rail because the rows are split by input polarity. The drc, lvs
+       and abutment checks of ``signoff run signoff/flsl.toml`` on the drawn flsl_aoi21_1 and
+       flsl_oai21_1.
+   * - 13. Magic writes Metal2 joined to a pin into the pin (superseded)
+     - In the probe a plain ``lef write`` put the Metal2 strip under the PORT of the pin as a LAYER
+       Metal2 shape, and ``lef write -pinonly`` moved it to OBS. The generator called ``lef write``
+       without the option, and the LEF clean-up removed only GatPoly.
+     - Serious
+     - Superseded, because no cell carries Metal2. The fix was ``lef write -pinonly``, with a pin
+       check that fails any pin shape off Metal1 and any layout Metal2 missing from OBS.
+     - Superseded. ``scripts/lefcheck.tcl`` still fails a LEF with a pin shape on any layer but
+       Metal1 (``tests/lefcheck.test``), and the suite runs it on every committed LEF.
+   * - 14. A jumper over an input pin takes one of its two access points (superseded)
+     - Each pin bar at y = 2.94 holds exactly two access points, and a Metal2 jumper on either of
+       their tracks leaves one. The next track is free (0.235 um against 0.21 um for M2.b).
+     - Minor
+     - Superseded, because no cell carries Metal2. The fix kept jumpers off the access points of
+       the pin track and lengthened a crossed bar by one track.
+     - Superseded. The pins of the committed LEFs hold two access points each
+       (``scripts/lefcheck.tcl`` on every committed LEF).
+   * - 15. Via1 stacks of the power grid short Metal2 jumpers to VDD
+     - Every VDD rail of a block with double rows is a middle rail. Where a Metal4 strap crosses
+       one, pdngen places a 1 x 3 Via1 array on a 1.02 x 0.29 um Metal2 pad without regard to cell
+       OBS. In the probe 6 jumpers in 4 of the 20 macros overlapped a pad (in cell d12 the jumper
+       at x = 19.58 to 19.78 lies inside the pad at x = 19.29 to 20.31, y = 41.58), and detailed
+       routing reported no violation. The merged shapes tie N_HD, N_LD, N_HI or N_LI to VDD. Only
+       routed LVS finds this, and only where a cell sits under a strap.
+     - Serious
+     - The four cross-row nets pass under the middle rail in GatPoly through gaps in the middle
+       NWell tie, and no cell contains Metal2 (GULLS architecture, section Cells with three or more
+       inputs).
+     - The routed LVS of ``blocks/celltest``, in which one double-height cell is placed so that a
+       Metal4 strap crosses its middle rail over a GatPoly crossing.
+   * - 16. The pSD bands and the template check handle one row only
+     - ``scripts/psd_bands.py`` adds only the lower bands to a 7.56 um high cell, so the upper row
+       keeps the pSD that Magic derives, which gave 12 pSD.b markers next to sg13g2_inv_1.
+       ``scripts/gdscheck.py`` refuses any cell that is not 3.78 um high.
+     - Minor
+     - Both scripts take the number of rows from the prBoundary and mirror the bands, rails and
+       NWell about each row line, which gives VSS, VDD and VSS rails for two rows.
+     - ``scripts/psd_bands.py`` and ``scripts/gdscheck.py`` take the row count from the
+       prBoundary. Double-height cases in ``tests/gds.test``, and the abutment check of
+       ``signoff run signoff/flsl.toml``.
+
+The second round found no fault in the following.
+
+- ``initialize_floorplan -additional_sites FLSLDoubleSite`` starts double rows on R0 base rows only
+  and alternates R0 and MX, so both outer rails of a double-height cell are VSS. The macro must
+  declare SYMMETRY X for this.
+- The NWell from 1.75 to 5.81 um equals the union of a kit row in R0 and one in MX, and the pSD
+  bands match the kit's.
+- 7.56 um is 18 Metal1 pitches, so the tracks of the mirrored row stay on the grid.

@@ -7,6 +7,7 @@ namespace eval flsl {
     variable shapes {}
     variable labels {}
     variable width 0
+    variable height 0
 
     # VERTICAL PLAN
     # Every level follows from the template and the widths. The N and P bands hold
@@ -23,6 +24,7 @@ namespace eval flsl {
         dict set r n_base 1.055
         dict set r p_base 2.075
         dict set r gap_wire {1.575 1.785}
+        dict set r top_wire {2.415 2.625}
         dict set r gap_low_track {1.465 1.625}
         dict set r gap_high_track {1.805 1.965}
         dict set r top_track {2.485 2.645}
@@ -30,6 +32,7 @@ namespace eval flsl {
         dict set r pad_poly {2.79 3.09}
         dict set r pad_cont {2.86 3.02}
         dict set r link_top {3.43 3.56}
+        dict set r link_high {2.735 2.865}
         dict set r link_bottom {0.22 0.35}
         dict set r link_low {0.53 0.66}
         dict set r link_gap {1.715 1.845}
@@ -259,11 +262,13 @@ namespace eval flsl {
     # targets of a contact other than its net's default), wide (contacts whose
     # stem is a 0.21 um pin stem), links (input -> levels, each for all columns or
     # for listed {group column} pairs) and pads (input -> {group column} pairs that
-    # get a poly contact under the input's Metal1 pin).
+    # get a poly contact under the input's Metal1 pin), spread (group ->
+    # {item extra ...}: more space before an item of a group).
     proc layout {cell plan} {
         variable shapes
         variable labels
         variable width
+        variable height $template::row_height
         set shapes {}
         set labels {}
         set circuit [circuit::read [file join $::flsl_root cells $cell.tcl]]
@@ -276,7 +281,32 @@ namespace eval flsl {
             regexp {^X([A-Z]+_[DI])_} [dict get $d name] -> role
             dict lappend devices $role $d
         }
-        set plan [rename_plan $plan [leaf_map $circuit $plan]]
+        set map [leaf_map $circuit $plan]
+        if {[dict exists $plan rows]} {
+            return [layout_double $cell $plan $map $networks $devices]
+        }
+        set plan [rename_plan $plan $map]
+        set right [row $cell $plan $networks $devices [dict keys $networks] {}]
+        set sites [expr {int(ceil(($right - 1e-6) / $template::site_width))}]
+        set width [on_grid [expr {$sites * $template::site_width}]]
+        rails $width {VSS VDD}
+        set problems [concat [check] [check_access]]
+        if {[llength $problems]} {
+            error "$cell: layout plan breaks rules:\n[join $problems \n]"
+        }
+        return $width
+    }
+
+    # ROW
+    # Draws the groups of one row with their stems, tracks, poly and pins, and
+    # returns the row's right end. Roles are the networks the row must draw.
+    # Options: double (a row of a double-height cell, whose footers take their
+    # N_L node to the top track) and crossings (net -> contact x of the GatPoly
+    # crossing that the net's top track must reach).
+    proc row {cell plan networks devices roles options} {
+        variable labels
+        set double [expr {[dict exists $options double] && [dict get $options double]}]
+        set crossings [expr {[dict exists $options crossings] ? [dict get $options crossings] : {}}]
         set lv [levels]
 
         # groups and x positions
@@ -286,19 +316,31 @@ namespace eval flsl {
             foreach part $spec {
                 set role [lindex $part 0]
                 if {![dict exists $networks $role]} {error "$cell: the plan names no network $role"}
+                if {$role ni $roles} {error "$cell: the plan draws $role in the wrong row"}
                 if {$role in $drawn} {error "$cell: the plan draws $role twice"}
                 lappend drawn $role
             }
             lappend groups [place_group [build_group $networks $devices $spec]]
         }
-        foreach role [dict keys $networks] {
+        foreach role $roles {
             if {$role ni $drawn} {error "$cell: the plan leaves out $role"}
         }
         set extra [plan_value $plan gaps]
+        set spread [plan_value $plan spread]
         set x 0.26
         set placed {}
         set index 0
         foreach group $groups {
+            if {[dict exists $spread $index]} {
+                set xs [dict get $group xs]
+                foreach {item more} [dict get $spread $index] {
+                    if {$item < 1 || $item >= [llength $xs]} {error "$cell: group $index has no item $item to spread"}
+                    for {set i $item} {$i < [llength $xs]} {incr i} {
+                        lset xs $i [expr {[lindex $xs $i] + $more}]
+                    }
+                }
+                dict set group xs $xs
+            }
             if {$index > 0} {
                 set previous [lindex $placed end]
                 set shared 0
@@ -320,8 +362,7 @@ namespace eval flsl {
             incr index
         }
         set right [expr {[lindex [dict get [lindex $placed end] abs] end] + 0.26}]
-        set sites [expr {int(ceil(($right - 1e-6) / $template::site_width))}]
-        set width [on_grid [expr {$sites * $template::site_width}]]
+        variable placed_groups $placed
 
         set nb [dict get $lv n_base]
         set pb [dict get $lv p_base]
@@ -365,7 +406,7 @@ namespace eval flsl {
                         add $cont [expr {$xi - 0.08}] [expr {$base + 0.07}] [expr {$xi + 0.08}] [expr {$base + 0.23}] $name
                         add metal1 [expr {$xi - 0.13}] [expr {$base + 0.07}] [expr {$xi + 0.13}] [expr {$base + 0.23}] $name
                         set key [list $gindex $band $i]
-                        set targets [default_targets $name]
+                        set targets [default_targets $name $band $double]
                         if {[dict exists $targets_of $key]} {
                             set targets [dict get $targets_of $key]
                         }
@@ -390,6 +431,7 @@ namespace eval flsl {
         set tracks [dict create]
         foreach stem $stems {
             lassign $stem net target xi band c0 c1 half
+            set pin_stem [expr {$half > 0.08}]
             switch -- $target {
                 top    {set y0 $c0; set y1 [lindex [dict get $lv top_track] 1]}
                 bottom {set y0 [lindex [dict get $lv bottom_track] 0]; set y1 $c1}
@@ -399,9 +441,16 @@ namespace eval flsl {
                     lassign [dict get $lv [expr {$target eq "gap" ? "gap_wire" : "${target}_track"}]] g0 g1
                     if {$band eq "n"} {set y0 $c0; set y1 $g1} else {set y0 $g0; set y1 $c1}
                 }
+                top_wire {
+                    # as wide as the contact's Metal1, which leaves no notch
+                    # under the wire
+                    if {$band ne "p"} {error "$cell: only a P band contact reaches the top wire"}
+                    set y0 $c0; set y1 [lindex [dict get $lv top_wire] 1]
+                    set half 0.13
+                }
                 default {error "$cell: unknown stem target $target"}
             }
-            if {$half > 0.08} {
+            if {$pin_stem} {
                 # a pin stem reaches the Metal1 grid lines beside its ends
                 set y0 [expr {min($y0, $c0 - 0.01)}]
                 set y1 [expr {max($y1, $c1 + 0.01)}]
@@ -412,36 +461,39 @@ namespace eval flsl {
                 dict lappend tracks [list $target $net] $xi
             }
         }
+        # a crossing's pad joins its net's top track, reached from the bottom
+        # track by a riser where the net runs there only
+        dict for {net xc} $crossings {
+            lassign [dict get $lv top_track] t0 t1
+            if {[dict exists $tracks [list top $net]]} {
+                dict lappend tracks [list top $net] $xc
+            } elseif {[dict exists $tracks [list bottom $net]]} {
+                add metal1 [expr {$xc - 0.08}] [lindex [dict get $lv bottom_track] 0] [expr {$xc + 0.08}] $t1 $net
+                dict lappend tracks [list bottom $net] $xc
+            } else {
+                error "$cell: $net reaches neither track of the row that its crossing joins"
+            }
+            add metal1 [expr {$xc - 0.13}] $t0 [expr {$xc + 0.13}] $t1 $net
+        }
+        # tracks first, so that the wires sized for pin access see them
+        set wires {}
         dict for {key xs} $tracks {
             lassign $key track net
             set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.08}]
             set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.08}]
-            if {$track eq "gap"} {
-                lassign [dict get $lv gap_wire] y0 y1
-                lassign [access_span $x0 $x1 $y0 $y1 $net] x0 x1
-                add metal1 $x0 $y0 $x1 $y1 $net
-                set labels [linsert $labels 0 [list $net $x0 $y0 $x1 $y1]]
+            if {$track in {gap top_wire}} {
+                lappend wires $track $net $x0 $x1
             } elseif {$x1 - $x0 > 0.17} {
                 lassign [dict get $lv ${track}_track] y0 y1
                 add metal1 $x0 $y0 $x1 $y1 $net
             }
         }
-
-        # rails and taps
-        set rh [dict get $lv rail_half]
-        add metal1 0 -$rh $width $rh VSS
-        add metal1 0 [expr {$template::row_height - $rh}] $width [expr {$template::row_height + $rh}] VDD
-        lappend labels [list VSS 0 -$rh $width $rh] [list VDD 0 [expr {$template::row_height - $rh}] $width [expr {$template::row_height + $rh}]]
-        set th [expr {$template::tap_height / 2.0}]
-        add psd 0 -$th $width $th
-        add nsd 0 [expr {$template::row_height - $th}] $width [expr {$template::row_height + $th}]
-        for {set k 0} {$k < $sites} {incr k} {
-            set cx [expr {$template::tap_cont_x0 + $k * $template::site_width}]
-            add psc [expr {$cx - 0.08}] -0.08 [expr {$cx + 0.08}] 0.08 VSS
-            add nsc [expr {$cx - 0.08}] [expr {$template::row_height - 0.08}] [expr {$cx + 0.08}] [expr {$template::row_height + 0.08}] VDD
+        foreach {track net x0 x1} $wires {
+            lassign [dict get $lv [expr {$track eq "gap" ? "gap_wire" : $track}]] y0 y1
+            lassign [access_span $x0 $x1 $y0 $y1 $net] x0 x1
+            add metal1 $x0 $y0 $x1 $y1 $net
+            set labels [linsert $labels 0 [list $net $x0 $y0 $x1 $y1]]
         }
-        lassign $template::nwell_y n0 n1
-        add nwell -$template::nwell_overhang $n0 [expr {$width + $template::nwell_overhang}] $n1
 
         # poly: columns, links and pin pads
         set links [plan_value $plan links]
@@ -516,11 +568,196 @@ namespace eval flsl {
             dict set cores $input [list $x0 $x1]
             lappend labels [list $input $x0 $b0 $x1 $b1]
         }
-        set problems [concat [check] [check_access]]
+        return $right
+    }
+
+    # RAILS AND TIES
+    # Rails alternate from VSS at y = 0, one a row line. Gaps (contact indices)
+    # cut the ties of the middle rail.
+    proc rails {width nets {gaps {}}} {
+        variable labels
+        set rh [expr {$template::rail_width / 2.0}]
+        set th [expr {$template::tap_height / 2.0}]
+        set sites [template::sites $width]
+        set line 0
+        foreach net $nets {
+            set y [expr {$line * $template::row_height}]
+            add metal1 0 [expr {$y - $rh}] $width [expr {$y + $rh}] $net
+            lappend labels [list $net 0 [expr {$y - $rh}] $width [expr {$y + $rh}]]
+            set diffusion [expr {$net eq "VSS" ? "psd" : "nsd"}]
+            set contact [expr {$net eq "VSS" ? "psc" : "nsc"}]
+            set cut [expr {$line == 1 ? $gaps : {}}]
+            foreach piece [tie_pieces $width $cut] {
+                lassign $piece p0 p1
+                add $diffusion $p0 [expr {$y - $th}] $p1 [expr {$y + $th}]
+            }
+            for {set k 0} {$k < $sites} {incr k} {
+                if {$k in $cut} continue
+                set cx [expr {$template::tap_cont_x0 + $k * $template::site_width}]
+                add $contact [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}] $net
+            }
+            incr line
+        }
+        if {[llength $nets] == 2} {
+            lassign $template::nwell_y n0 n1
+        } else {
+            lassign $template::double_nwell_y n0 n1
+        }
+        add nwell -$template::nwell_overhang $n0 [expr {$width + $template::nwell_overhang}] $n1
+    }
+
+    # Pieces {x0} {x1} of a tie strip across the cell with the gaps cut out.
+    proc tie_pieces {width gaps} {
+        set pieces {}
+        set x 0.0
+        foreach k [lsort -integer $gaps] {
+            set xc [expr {$template::tap_cont_x0 + $k * $template::site_width}]
+            set cut0 [expr {$xc - $template::tie_gap_half}]
+            if {$cut0 > $x + 1e-6} {lappend pieces [list $x $cut0]}
+            set x [expr {max($x, $xc + $template::tie_gap_half)}]
+        }
+        if {$width > $x + 1e-6} {lappend pieces [list $x $width]}
+        return $pieces
+    }
+
+    # DOUBLE HEIGHT
+    # Plan keys: inputs as for one row, rows (lower and upper, each a one-row
+    # plan) and crossings (net -> {gap side}: the GatPoly line of the net runs
+    # under the middle rail through the tie gap at contact index gap, left or
+    # right of the left-out contact). The lower row holds every device that a
+    # true input gates, the upper row, drawn as a lower row and mirrored about
+    # the middle rail, every device that a complement gates.
+    variable row_roles {lower {PD_D PU_D H_I F_I} upper {PD_I PU_I H_D F_D}}
+
+    proc layout_double {cell plan map networks devices} {
+        variable shapes
+        variable labels
+        variable width
+        variable height $template::double_height
+        variable row_roles
+        set rows [plan_value $plan rows]
+        foreach key [dict keys $rows] {
+            if {$key ni {lower upper}} {error "$cell: unknown row $key"}
+        }
+        set crossings [plan_value $plan crossings]
+        set places [crossing_places $cell $crossings]
+
+        set contacts [dict create]
+        dict for {net place} $places {dict set contacts $net [dict get $place contact]}
+        set rights {}
+        set drawn {}
+        foreach key {lower upper} {
+            if {![dict exists $rows $key]} {error "$cell: the plan has no $key row"}
+            set shapes {}
+            set labels {}
+            lappend rights [row $cell [rename_plan [dict get $rows $key] $map] $networks $devices \
+                [dict get $row_roles $key] [dict create double 1 crossings $contacts]]
+            if {$key eq "upper"} {
+                set shapes [lmap s $shapes {mirror $s $height}]
+                set labels [lmap l $labels {
+                    lassign $l net x0 y0 x1 y1
+                    list $net $x0 [on_grid [expr {$height - $y1}]] $x1 [on_grid [expr {$height - $y0}]]
+                }]
+            }
+            lappend drawn $shapes $labels
+        }
+        lassign $drawn lower_shapes lower_labels upper_shapes upper_labels
+        set shapes [concat $lower_shapes $upper_shapes]
+        set labels [concat $lower_labels $upper_labels]
+        set pad [expr {$template::cont_size / 2.0 + [template::rule Cnt.d]}]
+        dict for {net place} $places {
+            lappend rights [expr {max([dict get $place line], [dict get $place contact] + $pad) + 0.26}]
+        }
+        set right [tcl::mathfunc::max {*}$rights]
+        set gaps [lsort -unique -integer [lmap place [dict values $places] {dict get $place gap}]]
+        # two whole contacts beyond the last gap keep the edge piece above Act.d
+        set sites [expr {max(int(ceil(($right - 1e-6) / $template::site_width)), [lindex $gaps end] + 3)}]
+        set width [on_grid [expr {$sites * $template::site_width}]]
+
+        rails $width {VSS VDD VSS} $gaps
+        dict for {net place} $places {
+            draw_crossing $net $place $height
+        }
+        set problems [concat [check] [check_access] [check_ties $width $gaps]]
         if {[llength $problems]} {
             error "$cell: layout plan breaks rules:\n[join $problems \n]"
         }
         return $width
+    }
+
+    proc mirror {shape height} {
+        lassign $shape layer x0 y0 x1 y1 net
+        return [list $layer $x0 [on_grid [expr {$height - $y1}]] $x1 [on_grid [expr {$height - $y0}]] $net]
+    }
+
+    # Line and contact x of each crossing. A crossing's pad lies on the side
+    # of its line away from the gap centre, so that the pads of the two
+    # crossings of one gap keep Gat.b.
+    proc crossing_places {cell crossings} {
+        set places [dict create]
+        foreach net {N_HD N_LD N_HI N_LI} {
+            if {![dict exists $crossings $net]} {error "$cell: no crossing for $net"}
+        }
+        dict for {net spec} $crossings {
+            if {$net ni {N_HD N_LD N_HI N_LI}} {error "$cell: $net is not a cross-row net"}
+            if {[llength $spec] != 2 || ![string is integer -strict [lindex $spec 0]] || [lindex $spec 1] ni {left right}} {
+                error "$cell: crossing of $net must read {contact_index left|right}, not \"$spec\""
+            }
+            lassign $spec gap side
+            set xc [expr {$template::tap_cont_x0 + $gap * $template::site_width}]
+            set sign [expr {$side eq "left" ? -1 : 1}]
+            set line [on_grid [expr {$xc + $sign * $template::crossing_offset}]]
+            set half [expr {$template::crossing_width / 2.0}]
+            set pad [expr {$template::cont_size + 2 * [template::rule Cnt.d]}]
+            set contact [on_grid [expr {$line + $sign * ($pad / 2.0 - $half)}]]
+            dict set places $net [dict create gap $gap line $line contact $contact]
+        }
+        return $places
+    }
+
+    proc draw_crossing {net place height} {
+        set lv [levels]
+        lassign [dict get $lv top_track] t0 t1
+        set centre [expr {($t0 + $t1) / 2.0}]
+        set half [expr {$template::crossing_width / 2.0}]
+        set pad [expr {($template::cont_size + 2 * [template::rule Cnt.d]) / 2.0}]
+        set cont [expr {$template::cont_size / 2.0}]
+        set line [dict get $place line]
+        set contact [dict get $place contact]
+        add poly [expr {$line - $half}] [expr {$centre - $pad}] [expr {$line + $half}] [expr {$height - $centre + $pad}] $net
+        foreach y [list $centre [expr {$height - $centre}]] {
+            add poly [expr {$contact - $pad}] [expr {$y - $pad}] [expr {$contact + $pad}] [expr {$y + $pad}] $net
+            add pc [expr {$contact - $cont}] [expr {$y - $cont}] [expr {$contact + $cont}] [expr {$y + $cont}] $net
+        }
+    }
+
+    # Every piece of the middle tie keeps a contact inside its Activ and the
+    # least Activ area, and every gap lies inside the cell.
+    proc check_ties {width gaps} {
+        set problems {}
+        set sites [template::sites $width]
+        set enclosure [template::rule Cnt.c]
+        set half [expr {$template::cont_size / 2.0}]
+        foreach k $gaps {
+            if {$k < 1 || $k > $sites - 2} {lappend problems "tie gap at contact $k lies outside the $sites sites"}
+        }
+        foreach piece [tie_pieces $width $gaps] {
+            lassign $piece x0 x1
+            set held 0
+            for {set k 0} {$k < $sites} {incr k} {
+                if {$k in $gaps} continue
+                set cx [expr {$template::tap_cont_x0 + $k * $template::site_width}]
+                if {$cx - $half - $enclosure >= $x0 - 1e-6 && $cx + $half + $enclosure <= $x1 + 1e-6} {set held 1}
+            }
+            if {!$held} {
+                lappend problems [format "tie piece %.3f to %.3f holds no contact" $x0 $x1]
+            }
+            set area [expr {($x1 - $x0) * $template::tap_height}]
+            if {$area < [template::rule Act.d] - 1e-9} {
+                lappend problems [format "tie piece %.3f to %.3f has %.4f um2 of Activ, under Act.d" $x0 $x1 $area]
+            }
+        }
+        return $problems
     }
 
     proc plan_value {plan key} {
@@ -621,10 +858,10 @@ namespace eval flsl {
         return $problems
     }
 
-    proc default_targets {net} {
+    proc default_targets {net {band n} {double 0}} {
         switch -- $net {
             N_HD - N_HI {return top}
-            N_LD - N_LI {return bottom}
+            N_LD - N_LI {return [expr {$double && $band eq "p" ? "top" : "bottom"}]}
             VDD {return vdd}
             VSS {return vss}
             default {return gap}
@@ -776,6 +1013,7 @@ namespace eval flsl {
         variable shapes
         variable labels
         variable width
+        variable height
         set order {nwell poly ndiff pdiff psd nsd nmos pmos ndc pdc pc psc nsc metal1}
         foreach layer $order {
             foreach s $shapes {
@@ -789,27 +1027,32 @@ namespace eval flsl {
         set index 1
         set inputs [dict get $circuit inputs]
         foreach pin [circuit::ports $circuit] {
-            set found ""
+            set found {}
             foreach l $labels {
-                if {[lindex $l 0] eq $pin} {set found $l; break}
+                if {[lindex $l 0] eq $pin} {lappend found $l}
             }
             if {$found eq ""} {error "$cell: port $pin has no pin shape"}
-            lassign $found name x1 y1 x2 y2
-            magic::box ${x1}um ${y1}um ${x2}um ${y2}um
-            magic::label $pin FreeSans 0.1 0 0 0 c metal1
-            magic::port make $index
-            switch -- $pin {
-                VDD {magic::port class inout; magic::port use power; magic::port shape abutment}
-                VSS {magic::port class inout; magic::port use ground; magic::port shape abutment}
-                Y - Y_N {magic::port class output; magic::port use signal}
-                default {magic::port class input; magic::port use signal}
+            # a signal takes its first shape; every rail of a supply is labelled
+            if {$pin ni {VDD VSS}} {set found [lrange $found 0 0]}
+            foreach shape $found {
+                lassign $shape name x1 y1 x2 y2
+                magic::box ${x1}um ${y1}um ${x2}um ${y2}um
+                magic::label $pin FreeSans 0.1 0 0 0 c metal1
+                magic::port make $index
+                switch -- $pin {
+                    VDD {magic::port class inout; magic::port use power; magic::port shape abutment}
+                    VSS {magic::port class inout; magic::port use ground; magic::port shape abutment}
+                    Y - Y_N {magic::port class output; magic::port use signal}
+                    default {magic::port class input; magic::port use signal}
+                }
             }
             incr index
         }
+        set double [expr {$height > $template::row_height + 1e-6}]
         magic::property LEFclass CORE
-        magic::property LEFsite $template::site_name
+        magic::property LEFsite [expr {$double ? $template::double_site : $template::site_name}]
         magic::property LEFsymmetry "X Y"
-        magic::property FIXED_BBOX [format "0 0 %.3f %.3f" $width $template::row_height]
+        magic::property FIXED_BBOX [format "0 0 %.3f %.3f" $width $height]
     }
 }
 

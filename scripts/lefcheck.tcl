@@ -236,7 +236,7 @@ namespace eval lefcheck {
                     dict set result [string tolower $keyword] [lindex [values $keyword $line 1] 0]
                 }
                 PORT {
-                    dict set result rects [concat [dict get $result rects] [geometry PORT $line]]
+                    dict set result rects [concat [dict get $result rects] [geometry PORT $line $name]]
                 }
                 PIN - OBS - MACRO {
                     fail $start "PIN $name has no END $name"
@@ -251,7 +251,7 @@ namespace eval lefcheck {
 
     # Polygons, paths and vias are refused rather than dropped, because a
     # shape left out of the list would hide its access points.
-    proc geometry {owner start} {
+    proc geometry {owner start {pin {}}} {
         set rects {}
         set layer {}
         while {[more]} {
@@ -287,7 +287,11 @@ namespace eval lefcheck {
                     statement $keyword $line
                 }
                 POLYGON - PATH - VIA {
-                    fail $line "$keyword in $owner is not supported, pin and obstruction shapes must be RECT"
+                    set where [expr {$pin eq "" ? $owner : "$owner of PIN $pin"}]
+                    if {$keyword ne "VIA" && $layer ne ""} {
+                        set where "$where on $layer"
+                    }
+                    fail $line "$keyword in $where is not supported, pin and obstruction shapes must be RECT"
                 }
                 default {
                     fail $line "unexpected $keyword in $owner"

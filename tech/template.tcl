@@ -47,7 +47,7 @@ namespace eval template {
 
     # LAYOUT RULES USED BY THE GENERATORS (SG13G2 layout rules)
     variable rule [dict create \
-        Act.a 0.15  Act.b 0.21  Act.c 0.23 \
+        Act.a 0.15  Act.b 0.21  Act.c 0.23  Act.d 0.122 \
         Gat.a 0.13  Gat.b 0.18  Gat.c 0.18  Gat.d 0.07 \
         Cnt.a 0.16  Cnt.b 0.18  Cnt.c 0.07  Cnt.d 0.07  Cnt.e 0.14  Cnt.f 0.11 \
         M1.a 0.16   M1.b 0.18   M1.c1 0.05  M1.d 0.09  M1.e 0.22 \

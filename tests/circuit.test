@@ -41,6 +41,10 @@ test circuit-1.3 {continuation lines, comments and braced leaves} -body {
     read_case oai21
 } -result {name oai21 inputs {A1 A2 B1} pulldown {series {parallel A1 A2} B1}}
 
+test circuit-1.4 {network in an extra pair of braces} -body {
+    read_case nested_braces
+} -result {name nested_braces inputs {A B} pulldown {series A B}}
+
 # READ ERRORS
 test circuit-2.1 {missing file} -body {
     read_case no_such_cell

@@ -562,4 +562,53 @@ test layout-8.7 {an unknown network} -body {
     flsl::layout flsl_inv_1 $plan
 } -returnCodes error -result {flsl_inv_1: the plan names no network PX_D}
 
+# TOP AND BOTTOM TRACKS
+namespace eval layout_test {
+
+    # Stems and wires of each net on the top and bottom tracks, as
+    # {track net stems wires}. A stem ends on the far edge of the track and
+    # starts outside it, a wire covers exactly the height of the track.
+    proc track_use {} {
+        set levels [flsl::levels]
+        set rows {}
+        foreach track {bottom top} {
+            lassign [dict get $levels ${track}_track] t0 t1
+            set count [dict create]
+            foreach shape [shapes_of metal1] {
+                lassign $shape layer x0 y0 x1 y1 net
+                if {[near $y0 $t0] && [near $y1 $t1]} {
+                    dict incr count [list $net wires]
+                } elseif {$track eq "top" ? [near $y1 $t1] && $y0 < $t0 : [near $y0 $t0] && $y1 > $t1} {
+                    dict incr count [list $net stems]
+                }
+            }
+            foreach net [lsort -unique [lmap key [dict keys $count] {lindex $key 0}]] {
+                set stems [expr {[dict exists $count [list $net stems]] ? [dict get $count [list $net stems]] : 0}]
+                set wires [expr {[dict exists $count [list $net wires]] ? [dict get $count [list $net wires]] : 0}]
+                lappend rows [list $track $net $stems $wires]
+            }
+        }
+        return $rows
+    }
+}
+
+test layout-20.1 {stems of one net on a track are joined by one wire} -body {
+    lmap cell $layout_test::cells {
+        flsl::layout $cell [layout_test::plan_of $cell]
+        list $cell [layout_test::track_use]
+    }
+} -result {{flsl_inv_1 {{bottom N_LD 2 1} {bottom N_LI 2 1} {top N_HD 2 1} {top N_HI 2 1}}} {flsl_nand2_1 {{bottom N_LD 2 1} {bottom N_LI 3 1} {bottom VDD 2 1} {top N_HD 3 1} {top N_HI 2 1} {top N_LI 2 1}}} {flsl_nor2_1 {{bottom N_LD 3 1} {bottom N_LI 2 1} {bottom VDD 2 1} {top N_HD 2 1} {top N_HI 3 1} {top N_LD 2 1}}}}
+
+# No committed plan has a lone stem on the top or bottom track, so the
+# inverter plan is given one of each. The H_D supply contact also goes down
+# to the bottom track, as in the nand2 plan, and the F_I ground contact also
+# goes up to the top track. A wire drawn for a lone stem would lie inside the
+# stem, so only the shape list shows it.
+test layout-20.2 {a lone stem on the top or bottom track draws no wire} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan targets {{2 n 2} {vdd bottom} {5 p 2} {vss top}}
+    flsl::layout flsl_inv_1 $plan
+    lsearch -all -inline -index 1 -regexp [layout_test::track_use] {^V(DD|SS)$}
+} -result {{bottom VDD 1 0} {top VSS 1 0}}
+
 cleanupTests

@@ -94,6 +94,31 @@ namespace eval lef_test {
         return [list $status $output]
     }
 
+    # Macro LEF files under a directory, the site file left out. Finding none
+    # is an error, so that a moved or renamed directory cannot pass.
+    proc committed {directory} {
+        set files [lsort [glob -nocomplain -directory $directory flsl_*_\[0-9\].lef]]
+        if {![llength $files]} {
+            error "no macro LEF under $directory"
+        }
+        return $files
+    }
+
+    # Exit status and output of the pin-access check, stderr included.
+    proc lefcheck {args} {
+        set script [file join $::root scripts lefcheck.tcl]
+        set status 0
+        if {[catch {exec [info nameofexecutable] $script {*}$args 2>@1} output options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] ne "CHILDSTATUS"} {
+                return -options $options $output
+            }
+            set status [lindex $code 2]
+            regsub {\nchild process exited abnormally$} $output {} output
+        }
+        return [list $status $output]
+    }
+
     # Rectangles of a macro by owner and layer: {PIN name layer} or {OBS layer}.
     proc rects {cell} {
         set result {}
@@ -169,6 +194,48 @@ test lef-1.7 {every pin and obstruction rectangle is on Metal1} -body {
     }
     set other
 } -result {}
+
+test lef-1.8 {lefcheck passes every committed macro LEF} -body {
+    set files [lef_test::committed [file join $root lef]]
+    lassign [lef_test::lefcheck {*}$files] status output
+    set pattern "lefcheck: [llength $files] macros, * pins, all reachable"
+    expr {$status == 0 && [string match $pattern $output] ? "clean" : [list $status $output]}
+} -result clean
+
+test lef-1.9 {every signal pin of every committed macro LEF holds two access points} -body {
+    set short {}
+    set checked 0
+    foreach path [lef_test::committed [file join $root lef]] {
+        dict for {macro cell} [lefcheck::read $path] {
+            dict for {name pin} [dict get $cell pins] {
+                if {[dict get $pin use] in {POWER GROUND}} continue
+                incr checked
+                set count [llength [lefcheck::points $pin]]
+                if {$count < 2} {lappend short "$macro $name $count"}
+            }
+        }
+    }
+    list $short [expr {$checked > 0}]
+} -result {{} 1}
+
+test lef-1.10 {the committed macro LEFs include every cell of the suite} -body {
+    set tails [lmap path [lef_test::committed [file join $root lef]] {file tail $path}]
+    set missing {}
+    foreach cell $lef_test::cells {
+        if {"$cell.lef" ni $tails} {lappend missing $cell}
+    }
+    list $missing [expr {"flsl_sites.lef" in $tails}]
+} -result {{} 0}
+
+test lef-1.11 {directory without a macro LEF} -setup {
+    set directory [file join [temporaryDirectory] no_macro_lef]
+    file mkdir $directory
+    close [open [file join $directory flsl_sites.lef] w]
+} -body {
+    lef_test::committed $directory
+} -cleanup {
+    file delete -force $directory
+} -returnCodes error -result "no macro LEF under [file join [temporaryDirectory] no_macro_lef]"
 
 # SITE LEF
 test lef-2.1 {double-height site} -body {

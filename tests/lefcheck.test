@@ -104,7 +104,7 @@ test lefcheck-2.7 {RECT before any LAYER} -body {
 
 test lefcheck-2.8 {POLYGON refused} -body {
     lefcheck::read [case polygon.lef]
-} -returnCodes error -match glob -result "[case polygon.lef]:12: POLYGON in PORT is not supported*"
+} -returnCodes error -result "[case polygon.lef]:12: POLYGON in PORT of PIN A on Metal1 is not supported, pin and obstruction shapes must be RECT"
 
 test lefcheck-2.9 {PIN without its END} -body {
     lefcheck::read [case open_pin.lef]
@@ -129,6 +129,10 @@ test lefcheck-2.13 {header statement without its semicolon} -body {
 test lefcheck-2.14 {MACRO without its END before the next MACRO} -body {
     lefcheck::read [case open_macro.lef]
 } -returnCodes error -result "[case open_macro.lef]:3: MACRO flsl_inv_1 has no END flsl_inv_1"
+
+test lefcheck-2.15 {POLYGON on Metal2 refused with its pin and layer} -body {
+    lefcheck::read [case polygon_metal2.lef]
+} -returnCodes error -result "[case polygon_metal2.lef]:12: POLYGON in PORT of PIN A on Metal2 is not supported, pin and obstruction shapes must be RECT"
 
 # ACCESS POINTS
 test lefcheck-3.1 {every signal pin of the grid cell holds exactly two points} -body {
@@ -179,6 +183,10 @@ test lefcheck-3.10 {macro entry without pins} -body {
     lefcheck::pin_access {flsl_inv_1 {size {2.4 3.78} site CoreSite class CORE obs {}}}
 } -returnCodes error -match glob -result {key "pins" not known*}
 
+test lefcheck-3.11 {pin shapes beside Metal1 on Metal2 and Metal3} -body {
+    lefcheck::pin_access [lefcheck::read [case inv_pin_layers.lef]]
+} -result {{flsl_inv_1 pin Y: shape on Metal2, pins must be on Metal1} {flsl_inv_1 pin VDD: shape on Metal3, pins must be on Metal1}}
+
 # COMMAND LINE
 test lefcheck-4.1 {clean file} -body {
     check [case inv_grid.lef]
@@ -211,5 +219,56 @@ test lefcheck-4.7 {file with no macro} -body {
 test lefcheck-4.8 {no file given} -body {
     check
 } -result {1 {usage: tclsh lefcheck.tcl FILE ...}}
+
+test lefcheck-4.9 {pin on Metal2} -body {
+    check [case inv_metal2.lef]
+} -result [list 1 [join [list \
+    "[case inv_metal2.lef]: flsl_inv_1 pin A: shape on Metal2, pins must be on Metal1" \
+    "[case inv_metal2.lef]: flsl_inv_1 pin A: 0 access points, needs 2"] \n]]
+
+test lefcheck-4.10 {Metal2 shape beside a reachable Metal1 pin} -body {
+    check [case inv_pin_layers.lef]
+} -result [list 1 [join [list \
+    "[case inv_pin_layers.lef]: flsl_inv_1 pin Y: shape on Metal2, pins must be on Metal1" \
+    "[case inv_pin_layers.lef]: flsl_inv_1 pin VDD: shape on Metal3, pins must be on Metal1"] \n]]
+
+test lefcheck-4.11 {POLYGON pin on Metal2} -body {
+    check [case polygon_metal2.lef]
+} -result [list 1 "[case polygon_metal2.lef]:12: POLYGON in PORT of PIN A on Metal2 is not supported, pin and obstruction shapes must be RECT"]
+
+# DOUBLE-HEIGHT MACROS
+# lefcheck reads the size and site and puts no limit on them or on the
+# rails, so a double-height macro is held to the same pin layer and access
+# point checks as a single-height one.
+test lefcheck-5.1 {double-height size, site and rails} -body {
+    set cell [dict get [lefcheck::read [case double_grid.lef]] double_cases]
+    list [dict get $cell size] [dict get $cell site] [dict get $cell pins VDD rects] [dict get $cell pins VSS rects]
+} -result {{2.880 7.560} FLSLDoubleSite {{Metal1 0.0 3.56 2.88 4.0}} {{Metal1 0.0 -0.22 2.88 0.22} {Metal1 0.0 7.34 2.88 7.78}}}
+
+test lefcheck-5.2 {signal pins in both rows hold exactly two points each} -body {
+    set macros [lefcheck::read [case double_grid.lef]]
+    set points [lmap name {A Y_N A_N Y} {
+        lefcheck::points [dict get $macros double_cases pins $name]
+    }]
+    list $points [lefcheck::pin_access $macros]
+} -result {{{{0.480 2.940} {0.960 2.940}} {{1.440 2.100} {1.920 2.100}} {{0.480 4.620} {0.960 4.620}} {{1.440 5.040} {1.920 5.040}}} {}}
+
+test lefcheck-5.3 {double-height macro passes the command-line check} -body {
+    check [case double_grid.lef]
+} -result {0 {lefcheck: 1 macros, 6 pins, all reachable}}
+
+test lefcheck-5.4 {upper-row pin 0.005 um short of its second point} -body {
+    check [case double_one_point.lef]
+} -result [list 1 "[case double_one_point.lef]: double_cases pin A_N: 1 access point, needs 2"]
+
+test lefcheck-5.5 {upper-row pin 0.005 um above its grid line} -body {
+    check [case double_offgrid_y.lef]
+} -result [list 1 "[case double_offgrid_y.lef]: double_cases pin A_N: 0 access points, needs 2"]
+
+test lefcheck-5.6 {upper-row pin on Metal2} -body {
+    check [case double_metal2.lef]
+} -result [list 1 [join [list \
+    "[case double_metal2.lef]: double_cases pin A_N: shape on Metal2, pins must be on Metal1" \
+    "[case double_metal2.lef]: double_cases pin A_N: 0 access points, needs 2"] \n]]
 
 cleanupTests

@@ -1,0 +1,3 @@
+cell nested_braces
+inputs A B
+pulldown {{series A B}}
