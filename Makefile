@@ -1,5 +1,5 @@
 CELLS    := flsl_inv_1 flsl_nand2_1 flsl_nor2_1 flsl_aoi21_1 flsl_oai21_1
-CIRCUITS := $(CELLS) flsl_aoi21_1 flsl_oai21_1
+CIRCUITS := $(CELLS)
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)

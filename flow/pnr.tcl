@@ -46,6 +46,97 @@ namespace eval pnr {
     proc on_grid {length pitch} {
         return [expr {int(ceil($length / $pitch - 1e-9)) * $pitch}]
     }
+
+    # Fixed placements {instance x y orientation}, lower left corner on whole sites and rows
+    proc fixed_placements {placements site_width row_height} {
+        set instances {}
+        foreach placement $placements {
+            if {[llength $placement] != 4} {
+                error "fixed placement {$placement} is not {instance x y orientation}"
+            }
+            lassign $placement instance x y orientation
+            if {$instance in $instances} {
+                error "$instance has two fixed placements"
+            }
+            lappend instances $instance
+            if {$orientation ni {R0 MX MY R180}} {
+                error "$instance: orientation $orientation is not R0, MX, MY or R180"
+            }
+            foreach value [list $x $y] pitch [list $site_width $row_height] {
+                if {![string is double -strict $value] || $value < 0} {
+                    error "$instance: $value is not a length in um"
+                }
+                set steps [expr {$value / $pitch}]
+                if {abs($steps - round($steps)) > 1e-6} {
+                    error "$instance: $value um is not a whole number of $pitch um"
+                }
+            }
+        }
+        return $placements
+    }
+
+    # Orientations that keep the rails of a row
+    proc row_orientations {row_orientation} {
+        switch -- $row_orientation {
+            R0 {
+                return {R0 MY}
+            }
+            MX {
+                return {MX R180}
+            }
+            default {
+                error "row orientation $row_orientation is not R0 or MX"
+            }
+        }
+    }
+
+    # Crossing offsets {instance offset}, each offset from the left edge of the cell as drawn
+    proc crossing_offsets {offsets} {
+        foreach entry $offsets {
+            if {[llength $entry] != 2 || ![string is double -strict [lindex $entry 1]] || [lindex $entry 1] < 0} {
+                error "crossing offset {$entry} is not {instance offset}"
+            }
+        }
+        return $offsets
+    }
+
+    # Die x of an offset inside a placed cell
+    proc crossing_x {x width orientation offset} {
+        if {![string is double -strict $offset] || $offset < 0 || $offset > $width} {
+            error "offset $offset is not inside a cell $width um wide"
+        }
+        switch -- $orientation {
+            R0 - MX {
+                return [expr {$x + $offset}]
+            }
+            MY - R180 {
+                return [expr {$x + $width - $offset}]
+            }
+            default {
+                error "orientation $orientation is not R0, MX, MY or R180"
+            }
+        }
+    }
+
+    # Nets of the straps {net x_min y_min x_max y_max} that cover a point
+    proc covering {x y straps} {
+        set nets {}
+        foreach strap $straps {
+            if {[llength $strap] != 5} {
+                error "strap {$strap} is not {net x_min y_min x_max y_max}"
+            }
+            lassign $strap net x_min y_min x_max y_max
+            foreach value [list $x_min $y_min $x_max $y_max] {
+                if {![string is double -strict $value]} {
+                    error "strap {$strap} is not {net x_min y_min x_max y_max}"
+                }
+            }
+            if {$x >= $x_min - 1e-6 && $x <= $x_max + 1e-6 && $y >= $y_min - 1e-6 && $y <= $y_max + 1e-6} {
+                lappend nets $net
+            }
+        }
+        return $nets
+    }
 }
 
 # Plain tclsh reads the procedures alone.
@@ -74,6 +165,8 @@ set strap_width 1.2
 set strap_pitch 20.0
 set route_iterations 64
 set cores 2
+set fixed_placements {}
+set crossing_offsets {}
 source $config
 if {[info exists ::env(CORES)]} {
     set cores $::env(CORES)
@@ -84,6 +177,8 @@ file mkdir $out
 set started [clock milliseconds]
 set_thread_count $cores
 source [file join $::pnr::root tech template.tcl]
+::pnr::fixed_placements $fixed_placements $::template::site_width $::template::row_height
+::pnr::crossing_offsets $crossing_offsets
 
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell]
 set own [::pnr::own_masters $netlist]
@@ -105,16 +200,37 @@ create_clock -name $clock_port -period $clock_period [get_ports $clock_port]
 set_wire_rc -signal -layer Metal3
 set_wire_rc -clock -layer Metal3
 
-# FLOORPLAN
-# The double-height site joins -additional_sites once a cell uses it.
-set site_width $::template::site_width
-set row_height $::template::row_height
+# CROSSING OFFSETS
 set db_block [ord::get_db_block]
 set units [$db_block getDbUnitsPerMicron]
+foreach entry $crossing_offsets {
+    lassign $entry instance offset
+    set inst [$db_block findInst $instance]
+    if {$inst eq "NULL"} {
+        error "crossing offset of $instance: no such instance"
+    }
+    set master [$inst getMaster]
+    if {[$master getHeight] != round($::template::double_height * $units)} {
+        error "crossing offset of $instance: [$master getName] is not a double-height cell"
+    }
+    ::pnr::crossing_x 0 [expr {double([$master getWidth]) / $units}] R0 $offset
+}
+
+# FLOORPLAN
+set site_width $::template::site_width
+set row_height $::template::row_height
 set cell_area 0.0
+set additional_sites {}
 foreach instance [$db_block getInsts] {
     set master [$instance getMaster]
     set cell_area [expr {$cell_area + double([$master getWidth]) * [$master getHeight] / $units / $units}]
+    if {[$master getSite] eq "NULL"} {
+        error "[$master getName] has no SITE in its LEF"
+    }
+    set site [[$master getSite] getName]
+    if {$site ne $::template::site_name && $site ni $additional_sites} {
+        lappend additional_sites $site
+    }
 }
 lassign [::pnr::core_size $cell_area $utilization $site_width $row_height] core_width core_height
 
@@ -124,7 +240,14 @@ set margin_x [::pnr::on_grid $core_margin $site_width]
 set margin_y [::pnr::on_grid $core_margin $row_height]
 set die_width [expr {$core_width + 2 * $margin_x}]
 set die_height [expr {$core_height + 2 * $margin_y}]
-initialize_floorplan -site $::template::site_name \
+
+# Double rows start on every R0 row of CoreSite and alternate R0 and MX themselves,
+# so both outer rails of a double row are VSS.
+set site_options {}
+if {$additional_sites ne {}} {
+    set site_options [list -additional_sites $additional_sites]
+}
+initialize_floorplan -site $::template::site_name {*}$site_options \
     -die_area [list 0 0 $die_width $die_height] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
 
@@ -141,6 +264,32 @@ make_tracks Metal5 -x_offset 0 -x_pitch 3.48 -y_offset 0 -y_pitch 0.48
 # PINS
 place_pins -hor_layers Metal3 -ver_layers Metal2 -min_distance $pin_spacing -min_distance_in_tracks \
     -corner_avoidance [expr {2 * $core_margin}]
+
+# FIXED PLACEMENTS
+# FIRM keeps global and detailed placement from moving the instance. check_placement
+# accepts a fixed cell whose rails are swapped against its row, so the row is checked here.
+foreach placement $fixed_placements {
+    lassign $placement instance x y orientation
+    place_inst -name $instance -location [list $x $y] -orientation $orientation -status FIRM
+    set inst [$db_block findInst $instance]
+    set site [[[$inst getMaster] getSite] getName]
+    set box [$inst getBBox]
+    set row_orientation ""
+    foreach row [$db_block getRows] {
+        set row_box [$row getBBox]
+        if {[[$row getSite] getName] eq $site && [$row_box yMin] == [$box yMin] &&
+            [$row_box xMin] <= [$box xMin] && [$box xMax] <= [$row_box xMax]} {
+            set row_orientation [$row getOrient]
+        }
+    }
+    if {$row_orientation eq ""} {
+        error "$instance: no $site row holds it at $x $y"
+    }
+    set allowed [::pnr::row_orientations $row_orientation]
+    if {$orientation ni $allowed} {
+        error "$instance: the $site row at $y um is $row_orientation and takes [join $allowed { or }] only"
+    }
+}
 
 # POWER GRID
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -181,6 +330,16 @@ filler_placement {sg13g2_fill_1 sg13g2_fill_2}
 global_connect
 check_placement -verbose
 
+# Fixed instances still in place
+foreach placement $fixed_placements {
+    lassign $placement instance x y orientation
+    set inst [$db_block findInst $instance]
+    set box [$inst getBBox]
+    if {[$box xMin] != round($x * $units) || [$box yMin] != round($y * $units) || [$inst getOrient] ne $orientation} {
+        error "$instance left its fixed placement $x $y $orientation"
+    }
+}
+
 # OUTPUT
 write_db [file join $out 6_final.odb]
 write_def [file join $out 6_final.def]
@@ -203,5 +362,31 @@ puts [format "figure: core_area_um2 %.2f (%.2f x %.2f um)" [expr {$core_width * 
 puts [format "figure: die_area_um2 %.2f (%.2f x %.2f um)" [expr {$die_width * $die_height}] $die_width $die_height]
 foreach master [lsort [dict keys $counts]] {
     puts "figure: instances $master [dict get $counts $master]"
+}
+
+# Metal4 straps over the middle VDD rail at each crossing
+set straps {}
+foreach net {VDD VSS} {
+    foreach wire [[$db_block findNet $net] getSWires] {
+        foreach box [$wire getWires] {
+            if {![$box isVia] && [[$box getTechLayer] getName] eq "Metal4"} {
+                lappend straps [list $net {*}[lmap value [list [$box xMin] [$box yMin] [$box xMax] [$box yMax]] {
+                    expr {double($value) / $units}
+                }]]
+            }
+        }
+    }
+}
+foreach entry $crossing_offsets {
+    lassign $entry instance offset
+    set inst [$db_block findInst $instance]
+    set master [$inst getMaster]
+    set box [$inst getBBox]
+    set x [::pnr::crossing_x [expr {double([$box xMin]) / $units}] [expr {double([$master getWidth]) / $units}] \
+        [$inst getOrient] $offset]
+    set y [expr {double([$box yMin]) / $units + $row_height}]
+    set nets [::pnr::covering $x $y $straps]
+    puts [format "figure: crossing %s %.3f at x %.3f y %.2f under %s" $instance $offset $x $y \
+        [expr {$nets eq {} ? "no strap" : "Metal4 [join $nets {, }]"}]]
 }
 puts "figure: run_time_s [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]] on $cores cores"

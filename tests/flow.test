@@ -141,4 +141,130 @@ test flow-5.5 {a missing input fails and is named} -body {
     lrange [stream [case nothing.def] [list [kit_gds]]] 0 1
 } -match glob -result {1 {missing input: *nothing.def}}
 
+# FIXED PLACEMENTS
+test flow-6.1 {placements on whole sites and rows are kept} -body {
+    ::pnr::fixed_placements {{x_aoi1 15.84 22.68 MY} {y_oai1 0 0 R180}} 0.48 3.78
+} -result {{x_aoi1 15.84 22.68 MY} {y_oai1 0 0 R180}}
+
+test flow-6.2 {no placement at all} -body {
+    ::pnr::fixed_placements {} 0.48 3.78
+} -result {}
+
+test flow-6.3 {x just past a whole site fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 15.845 22.68 MY}} 0.48 3.78
+} -returnCodes error -result {x_aoi1: 15.845 um is not a whole number of 0.48 um}
+
+test flow-6.4 {y just past a whole row fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 15.84 22.685 MY}} 0.48 3.78
+} -returnCodes error -result {x_aoi1: 22.685 um is not a whole number of 3.78 um}
+
+test flow-6.5 {x one site below zero fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 -0.48 22.68 MY}} 0.48 3.78
+} -returnCodes error -result {x_aoi1: -0.48 is not a length in um}
+
+test flow-6.6 {a rotated orientation fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 15.84 22.68 R90}} 0.48 3.78
+} -returnCodes error -result {x_aoi1: orientation R90 is not R0, MX, MY or R180}
+
+test flow-6.7 {a placement without orientation fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 15.84 22.68}} 0.48 3.78
+} -returnCodes error -result {fixed placement {x_aoi1 15.84 22.68} is not {instance x y orientation}}
+
+test flow-6.8 {a garbled coordinate fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 15,84 22.68 MY}} 0.48 3.78
+} -returnCodes error -result {x_aoi1: 15,84 is not a length in um}
+
+test flow-6.9 {one instance placed twice fails} -body {
+    ::pnr::fixed_placements {{x_aoi1 15.84 22.68 MY} {x_aoi1 30.72 37.80 MY}} 0.48 3.78
+} -returnCodes error -result {x_aoi1 has two fixed placements}
+
+test flow-6.10 {orientations of an R0 row} -body {
+    ::pnr::row_orientations R0
+} -result {R0 MY}
+
+test flow-6.11 {orientations of an MX row} -body {
+    ::pnr::row_orientations MX
+} -result {MX R180}
+
+test flow-6.12 {a row in any other orientation fails} -body {
+    ::pnr::row_orientations MY
+} -returnCodes error -result {row orientation MY is not R0 or MX}
+
+# CROSSINGS
+test flow-7.1 {crossing offsets are kept} -body {
+    ::pnr::crossing_offsets {{x_aoi1 1.965} {y_oai1 0}}
+} -result {{x_aoi1 1.965} {y_oai1 0}}
+
+test flow-7.2 {an offset just below zero fails} -body {
+    ::pnr::crossing_offsets {{x_aoi1 -0.005}}
+} -returnCodes error -result {crossing offset {x_aoi1 -0.005} is not {instance offset}}
+
+test flow-7.3 {an entry without offset fails} -body {
+    ::pnr::crossing_offsets {x_aoi1 1.965}
+} -returnCodes error -result {crossing offset {x_aoi1} is not {instance offset}}
+
+test flow-7.4 {a garbled offset fails} -body {
+    ::pnr::crossing_offsets {{x_aoi1 1.96.5}}
+} -returnCodes error -result {crossing offset {x_aoi1 1.96.5} is not {instance offset}}
+
+test flow-7.5 {R0 and MX count the offset from the left edge} -body {
+    lmap orientation {R0 MX} {format %.3f [::pnr::crossing_x 15.84 6.72 $orientation 2.355]}
+} -result {18.195 18.195}
+
+test flow-7.6 {MY and R180 count the offset from the right edge} -body {
+    lmap orientation {MY R180} {format %.3f [::pnr::crossing_x 15.84 6.72 $orientation 2.355]}
+} -result {20.205 20.205}
+
+test flow-7.7 {offsets on both cell edges are accepted} -body {
+    list [format %.3f [::pnr::crossing_x 15.84 6.72 MY 0]] [format %.3f [::pnr::crossing_x 15.84 6.72 MY 6.72]]
+} -result {22.560 15.840}
+
+test flow-7.8 {an offset just past the cell width fails} -body {
+    ::pnr::crossing_x 15.84 6.72 R0 6.725
+} -returnCodes error -result {offset 6.725 is not inside a cell 6.72 um wide}
+
+test flow-7.9 {an offset just below zero fails} -body {
+    ::pnr::crossing_x 15.84 6.72 R0 -0.005
+} -returnCodes error -result {offset -0.005 is not inside a cell 6.72 um wide}
+
+test flow-7.10 {a rotated cell fails} -body {
+    ::pnr::crossing_x 15.84 6.72 R90 2.355
+} -returnCodes error -result {orientation R90 is not R0, MX, MY or R180}
+
+test flow-7.11 {a garbled offset fails} -body {
+    ::pnr::crossing_x 15.84 6.72 R0 two
+} -returnCodes error -result {offset two is not inside a cell 6.72 um wide}
+
+set straps {{VDD 19.68 0 20.88 64.26} {VSS 29.68 0 30.88 64.26}}
+
+test flow-7.12 {straps cover their edges} -body {
+    list [::pnr::covering 19.68 26.46 $::straps] [::pnr::covering 20.88 26.46 $::straps] \
+        [::pnr::covering 30.88 64.26 $::straps]
+} -result {VDD VDD VSS}
+
+test flow-7.13 {just past the left edge of a strap} -body {
+    ::pnr::covering 19.675 26.46 $::straps
+} -result {}
+
+test flow-7.14 {just past the right edge of a strap} -body {
+    ::pnr::covering 20.885 26.46 $::straps
+} -result {}
+
+test flow-7.15 {just past the upper and lower ends of a strap} -body {
+    list [::pnr::covering 20.0 64.265 $::straps] [::pnr::covering 20.0 -0.005 $::straps]
+} -result {{} {}}
+
+test flow-7.16 {overlapping straps are both named, in either order} -body {
+    list [::pnr::covering 20.0 1.0 {{VDD 19.0 0 21.0 5.0} {VSS 19.5 0 20.5 5.0}}] \
+        [::pnr::covering 20.0 1.0 {{VSS 19.5 0 20.5 5.0} {VDD 19.0 0 21.0 5.0}}]
+} -result {{VDD VSS} {VSS VDD}}
+
+test flow-7.17 {a strap without its upper end fails} -body {
+    ::pnr::covering 20.0 1.0 {{VDD 19.68 0 20.88}}
+} -returnCodes error -result {strap {VDD 19.68 0 20.88} is not {net x_min y_min x_max y_max}}
+
+test flow-7.18 {a garbled strap fails} -body {
+    ::pnr::covering 20.0 1.0 {{VDD 19.68 0 20,88 64.26}}
+} -returnCodes error -result {strap {VDD 19.68 0 20,88 64.26} is not {net x_min y_min x_max y_max}}
+
 cleanupTests

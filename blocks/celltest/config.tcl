@@ -8,3 +8,17 @@ set clock_period 20.0
 set strap_width  1.2
 set strap_pitch  20.0
 set cores        2
+
+# DOUBLE-HEIGHT CELLS
+# Lower left corner in um and orientation. The VDD strap at x = 20.28 covers the two middle
+# crossings of x_aoi1, and y_oai1 sits between two straps.
+set fixed_placements {
+    {x_aoi1 15.36 22.68 MY}
+    {y_oai1 24.00 37.80 MY}
+}
+
+# GatPoly crossings under the middle VDD rail, in um from the left edge of the cell as drawn
+set crossing_offsets {
+    {x_aoi1 1.005} {x_aoi1 4.845} {x_aoi1 5.235} {x_aoi1 9.075}
+    {y_oai1 1.005} {y_oai1 4.845} {y_oai1 5.235} {y_oai1 9.075}
+}
