@@ -49,9 +49,14 @@ Metal2 tracks lie at x = k * 0.48 and Metal1 and Metal3 tracks at y = k * 0.42, 
 ``sg13g2_tech.lef`` (offset 0). Pins are on Metal1 only. A grid point is an access point of a pin
 when a Via1 (0.19 um, V1.a) centred on it fits inside one Metal1 rectangle of the pin with V1.c
 (0.01 um) on two opposite sides and V1.c1 (0.05 um) on the other two. Every signal pin must hold
-at least two, and ``scripts/lefcheck.tcl`` fails a LEF with fewer. The test suite runs it on its
-own cases in ``tests/cases/lef``, not on ``lef/*.lef``. Run on ``lef/flsl_inv_1.lef`` and
-``lef/flsl_nand2_1.lef``, it found exactly two points on each of the 10 signal pins.
+at least two, and ``scripts/lefcheck.tcl`` fails a LEF with fewer, or with a pin shape on any
+layer but Metal1. The test suite runs it on its own cases in ``tests/cases/lef`` and on every
+committed ``lef/flsl_*.lef``.
+
+Magic writes a pin as maximal horizontal strips, so a wire that another shape of the same net
+overlaps in part of its height is cut into rectangles too low for a via. The output wires of the
+double-height cells therefore run on a wire of their own (the top wire below) rather than on a
+widened stem.
 
 Ties
 ----
@@ -106,6 +111,7 @@ gap tracks          1.465 to 1.625  inner nodes of nested networks, with Y or Y_
                     1.805 to 1.965
 gap wire            1.575 to 1.785  Y and Y_N, on the grid line y = 1.68, where the gap holds one wire
 P band contacts     2.145 to 2.305
+top wire            2.415 to 2.625  an output of a double-height row, on the grid line y = 2.52
 top track           2.485 to 2.645  N_HD and N_HI, and the loop of a parallel footer
 pin track           2.835 to 3.045  input pins, on the grid line y = 2.94
 VDD rail            3.56 to 4.00    VDD
@@ -114,8 +120,8 @@ VDD rail            3.56 to 4.00    VDD
 N_HD and N_HI run on the top track and N_LD and N_LI on the bottom track like local supply rails
 of the functional group. A header's or footer's contact reaches them across its empty band.
 
-Each gate has its own poly column. The columns of one input are joined by poly links at five
-levels, top (3.43 to 3.56), gap (1.715 to 1.845, above N end caps), gap low (1.585 to 1.715,
+Each gate has its own poly column. The columns of one input are joined by poly links at six
+levels, top (3.43 to 3.56), high (2.735 to 2.865, used only where no pin pad is near), gap (1.715 to 1.845, above N end caps), gap low (1.585 to 1.715,
 below P end caps), low (0.53 to 0.66) and bottom (0.22 to 0.35), and by the input's Metal1 pin,
 which may hold several poly contacts. The top and bottom links keep Gat.d from the tie Activ. The
 plan picks the levels so that no link crosses a column of another input. flsl_inv_1 links A on
@@ -126,9 +132,10 @@ columns. Each poly contact sits on a 0.30 um pad (2.79 to 3.09) under the Metal1
 
 A plan names the leaves of the pull-down tree in their order, and the circuit file decides which
 input sits at each leaf, so the generator draws the same geometry whatever inputs a circuit file
-puts there. A plan may also give a network's gate order explicitly; the generator then walks the
-network's devices from the circuit file in that order and leaves the node between two series
-gates without a contact.
+puts there. A plan may also give a network's gate order explicitly (``order``, with ``start`` for
+the node it begins at). The generator then walks the network's devices from the circuit file in
+that order and leaves the node between two series gates without a contact. ``spread`` adds space
+before a device inside a group, where a pin pad must keep M1.b from a neighbouring stem.
 
 We drew neither of the arrangements considered earlier.
 
@@ -150,35 +157,85 @@ found no violation in either cell. That run leaves out the antenna rules.
 Limits of this version
 ----------------------
 
-- Three-input cells (flsl_aoi21_1, flsl_oai21_1) are not drawn. Each rail of such a cell needs
-  a loop on the bottom track for its header and on the top track for its footer, so its
-  functional group must sit between them, and the true and complement groups then alternate
-  along the cell: three inputs, each with a column in three groups, cannot be joined by poly
-  links that do not cross. The cell would also be wider than 24 sites in this arrangement. The
-  next step is the double-height template or Metal2 links, to be decided with those cells.
 - The N band holds widths up to 0.385 um, where its Activ reaches 1.44 (NW.d). The generator
-  refuses a wider N band device.
+  refuses a wider N band device. Devices are drawn as one finger at L = 0.13 um.
 - With the other widths at their present values, the flsl_nand2_1 plan is refused above
   W_NH = 0.30 um and above W_PF = 0.39 um, where a gate column's end cap comes within Gat.b of
   another input's link or pad. Either plan is refused for a P band device wider than 0.66 um,
   whose Activ comes within Gat.d of the pin pads.
+- In the group arrangement a cell with three or more inputs does not fit. Each rail needs a loop
+  on the bottom track for its header and on the top track for its footer, so the true and
+  complement groups alternate along the cell, and three inputs with a column in three groups
+  cannot be joined by poly links that do not cross. Such cells are double-height.
 
 Double-height cells
 -------------------
 
-A cell goes double-height when it would be wider than 24 sites (11.52 um) single-height.
+==============  ===========================================================================
+site            FLSLDoubleSite, 0.48 x 7.56 um, in ``lef/flsl_sites.lef``
+rails           VSS on both outer rails (y = 0 and 7.56), VDD in the middle (y = 3.78)
+wells           the upper row is the lower one mirrored about y = 3.78, NWell 1.75 to 5.81
+lower row       every device gated by a true input: direct functional group, inverted header
+                and inverted footer
+upper row       every device gated by a complement: inverted functional group, direct header
+                and direct footer
+cross-row nets  N_HD, N_LD, N_HI and N_LI, in GatPoly under the middle rail
+LEF             ``SITE FLSLDoubleSite``, ``SIZE W BY 7.560``, ``SYMMETRY X Y``, VSS with one
+                port on each outer rail
+==============  ===========================================================================
 
-===============  ============================================================================
-site             FLSLDoubleSite, 0.48 x 7.56 um, in ``lef/flsl_sites.lef``
-rails            VSS on both outer rails (y = 0 and 7.56), VDD in the middle (y = 3.78)
-wells            upper row the mirror image of the lower about y = 3.78, NWell 1.75 to 5.81
-logic rails      direct rail in the lower row, inverted rail in the upper row
-inputs           one poly column through both rows, under the middle VDD rail through a gap in the middle NWell tie
-placement        ``initialize_floorplan -site CoreSite -additional_sites FLSLDoubleSite``
-===============  ============================================================================
+The generator draws each row with the group machinery of a single-height cell and mirrors the
+upper one about the middle rail. All three groups of a row take the same inputs, so the middle
+group's gate order is mirrored against its neighbours and the links on each side nest. One side
+uses the levels below and between the bands, the other the pin and the top link, and a middle
+link that must pass a header's VDD stem runs in poly at the high level (2.735 to 2.865) instead
+of on the pin track.
 
-The middle NWell tie stays continuous away from the gaps, so LU.a holds. No double-height cell
-is drawn yet. The first one will be routed in a small test block before a larger block uses it.
+Each cross-row net has one crossing, a vertical GatPoly line 0.13 um wide with a 0.30 um poly pad
+and contact at each end on the top-track level of its row (2.415 to 2.715 and its mirror image).
+The crossings pass through gaps in the middle NWell tie.
+
+=====================  =========================================  =========================
+Item                   Value (um)                                 Rule
+=====================  =========================================  =========================
+gap                    one tie contact left out, at xc = 0.24 +
+                       k * 0.48, tie Activ cut from xc - 0.33
+                       to xc + 0.33
+crossing lines         centred at xc - 0.195 and xc + 0.195, so   Gat.d
+                       that each edge lies 0.07 inside the cut
+pads of one gap        on the outer side of each line, 0.26 apart  Gat.b
+tie pieces             each keeps a whole contact (Cnt.c) and     Cnt.c, Act.d
+                       0.122 um2 of Activ
+first and last gap     k = 2 and k = sites - 3, because a gap at  Act.d
+                       the second contact leaves an edge piece
+                       of 0.117 um2
+=====================  =========================================  =========================
+
+A net whose contacts in a row lie on the top track (a pull-up's N_H node, a header's source, and
+in a double-height row also a footer's N_L node) reaches its crossing along that track. The one
+net of each row that lies on the bottom track (N_LD below, N_LI above) rises to its crossing on a
+Metal1 riser between two groups. The plan gives each crossing's gap and side, and the order of
+the crossings along the cell must be the same in both rows, which fixes the order of the groups.
+
+========  =============================================  ==============================================
+Cell      lower row, left to right                       upper row, left to right
+========  =============================================  ==============================================
+aoi21     direct functional, inverted footer, inverted   direct header, direct footer, inverted
+          header                                         functional
+oai21     inverted header, inverted footer, direct       inverted functional, direct footer, direct
+          functional                                     header
+========  =============================================  ==============================================
+
+Besides the rule checks of a single-height plan, the generator refuses a plan whose crossing
+lies over Activ or closer than Gat.d to the tie Activ, whose tie piece is left without a contact
+or under Act.d, or whose gap is not between the second and the last-but-second contact.
+``scripts/gdscheck.py`` and ``scripts/psd_bands.py`` take the row count from the prBoundary and
+mirror the rails, NWell, pSD bands and ties about each row line. gdscheck also checks each middle
+gap's cut and crossing places and fails any Metal2 or Via1 shape in a cell.
+
+Both cells are 21 sites wide. Three crossing zones (one crossing at the left end, two in one gap
+near the middle and one at the right end) take most of the width that the groups leave free, so
+the cells are wider than their groups alone would need.
 
 Views written by Magic
 ----------------------

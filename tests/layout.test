@@ -562,6 +562,198 @@ test layout-8.7 {an unknown network} -body {
     flsl::layout flsl_inv_1 $plan
 } -returnCodes error -result {flsl_inv_1: the plan names no network PX_D}
 
+# DOUBLE HEIGHT
+namespace eval layout_test {
+    variable doubles {flsl_aoi21_1 flsl_oai21_1}
+
+    # Runs a script with template numbers changed and puts them back.
+    proc with_template {values script} {
+        set saved {}
+        foreach {name value} $values {
+            lappend saved $name [set ::template::$name]
+            set ::template::$name $value
+        }
+        try {
+            uplevel 1 $script
+        } finally {
+            foreach {name value} $saved {set ::template::$name $value}
+        }
+    }
+
+    proc crossing_lines {} {
+        set lines {}
+        foreach shape [shapes_of poly N_*] {
+            lassign $shape layer x0 y0 x1 y1 net
+            if {$y0 < $::template::row_height && $y1 > $::template::row_height} {
+                lappend lines [list $net [round [expr {($x0 + $x1) / 2.0}]]]
+            }
+        }
+        return [lsort -index 1 -real $lines]
+    }
+}
+
+test layout-9.1 {double-height plan files lay out in plain tclsh} -body {
+    lmap cell $layout_test::doubles {
+        set width [source [file join $root layout $cell.tcl]]
+        list [layout_test::round $width] [template::sites $width] [flsl::check] [flsl::check_access]
+    }
+} -result {{10.080 21 {} {}} {10.080 21 {} {}}}
+
+test layout-9.2 {true inputs gate only the lower row, complements only the upper} -body {
+    set wrong {}
+    foreach cell $layout_test::doubles {
+        flsl::layout $cell [layout_test::plan_of $cell]
+        set count 0
+        foreach shape [concat [layout_test::shapes_of nmos] [layout_test::shapes_of pmos]] {
+            lassign $shape layer x0 y0 x1 y1 gate
+            set upper [expr {$y0 > $::template::row_height}]
+            if {$upper != [string match *_N $gate]} {lappend wrong "$cell $shape"}
+            incr count
+        }
+        lappend wrong $count
+    }
+    set wrong
+} -result {24 24}
+
+test layout-9.3 {gates drawn per input match the netlist devices} -body {
+    set differ {}
+    foreach cell $layout_test::doubles {
+        set drawn [dict create]
+        flsl::layout $cell [layout_test::plan_of $cell]
+        foreach shape [concat [layout_test::shapes_of nmos] [layout_test::shapes_of pmos]] {
+            dict incr drawn [lindex $shape 0]/[lindex $shape 5]
+        }
+        set listed [dict create]
+        foreach device [circuit::devices [layout_test::circuit_of $cell]] {
+            dict incr listed [dict get $device model]/[dict get $device gate]
+        }
+        dict for {key count} $listed {
+            lassign [split $key /] model gate
+            set layer [expr {$model eq "sg13_lv_nmos" ? "nmos" : "pmos"}]
+            if {![dict exists $drawn $layer/$gate] || [dict get $drawn $layer/$gate] != $count} {lappend differ "$cell $key"}
+        }
+    }
+    set differ
+} -result {}
+
+test layout-9.4 {VSS is labelled on both outer rails and VDD on the middle one} -body {
+    flsl::layout flsl_aoi21_1 [layout_test::plan_of flsl_aoi21_1]
+    lmap label $flsl::labels {
+        lassign $label net x0 y0 x1 y1
+        if {$net ni {VDD VSS}} continue
+        list $net [layout_test::round [expr {($y0 + $y1) / 2.0}]]
+    }
+} -result {{VSS 0.000} {VDD 3.780} {VSS 7.560}}
+
+test layout-9.5 {the four crossings run under the middle rail at their places} -body {
+    flsl::layout flsl_aoi21_1 [layout_test::plan_of flsl_aoi21_1]
+    layout_test::crossing_lines
+} -result {{N_HD 1.005} {N_LD 4.845} {N_LI 5.235} {N_HI 9.075}}
+
+test layout-9.6 {crossing places and pad sides} -body {
+    set places [flsl::crossing_places flsl_aoi21_1 {N_HD {2 left} N_LD {2 right} N_HI {4 left} N_LI {4 right}}]
+    dict map {net place} $places {
+        dict map {key value} $place {expr {$key eq "gap" ? $value : [layout_test::round $value]}}
+    }
+} -result {N_HD {gap 2 line 1.005 contact 0.92} N_LD {gap 2 line 1.395 contact 1.48} N_HI {gap 4 line 1.965 contact 1.88} N_LI {gap 4 line 2.355 contact 2.44}}
+
+test layout-9.7 {a crossing given by a word, not a contact index} -body {
+    flsl::crossing_places flsl_aoi21_1 {N_HD {two left} N_LD {2 right} N_HI {4 left} N_LI {4 right}}
+} -returnCodes error -result {flsl_aoi21_1: crossing of N_HD must read {contact_index left|right}, not "two left"}
+
+test layout-9.8 {a crossing on a side that does not exist} -body {
+    flsl::crossing_places flsl_aoi21_1 {N_HD {2 up} N_LD {2 right} N_HI {4 left} N_LI {4 right}}
+} -returnCodes error -match glob -result {flsl_aoi21_1: crossing of N_HD must read *}
+
+test layout-9.9 {a cross-row net without a crossing} -body {
+    flsl::crossing_places flsl_aoi21_1 {N_HD {2 left} N_LD {2 right} N_HI {4 left}}
+} -returnCodes error -result {flsl_aoi21_1: no crossing for N_LI}
+
+test layout-9.10 {a crossing of a net that stays in one row} -body {
+    flsl::crossing_places flsl_aoi21_1 {N_HD {2 left} N_LD {2 right} N_HI {4 left} N_LI {4 right} Y {6 left}}
+} -returnCodes error -result {flsl_aoi21_1: Y is not a cross-row net}
+
+# The cut reaches 0.33 um from the left-out contact and the crossings sit
+# 0.195 um from it, so a crossing's edge lies exactly Gat.d inside the cut.
+test layout-9.11 {tie cut 0.005 um short of Gat.d around the crossings} -body {
+    layout_test::with_template {tie_gap_half 0.325} {
+        layout_test::heads [layout_test::problems flsl_aoi21_1 [layout_test::plan_of flsl_aoi21_1]]
+    }
+} -match glob -result {*poly N_HD to Activ 0.065*}
+
+test layout-9.12 {crossing moved out of its cut onto the tie Activ} -body {
+    layout_test::with_template {crossing_offset 0.40} {
+        layout_test::heads [layout_test::problems flsl_aoi21_1 [layout_test::plan_of flsl_aoi21_1]]
+    }
+} -match glob -result {*poly N_HD crosses Activ outside a gate*}
+
+test layout-9.13 {crossing 0.005 um further out, so Gat.d from the cut edge is 0.065 um} -body {
+    layout_test::with_template {crossing_offset 0.20} {
+        layout_test::heads [layout_test::problems flsl_aoi21_1 [layout_test::plan_of flsl_aoi21_1]]
+    }
+} -match glob -result {*poly N_HD to Activ 0.065*}
+
+test layout-9.14 {tie piece between two gaps holds its contact at the template cut} -body {
+    flsl::check_ties 10.08 {10 12}
+} -result {{tie piece 5.370 to 5.670 has 0.0900 um2 of Activ, under Act.d}}
+
+test layout-9.15 {tie piece between two gaps loses its contact 0.005 um past the cut} -body {
+    layout_test::with_template {tie_gap_half 0.335} {
+        lindex [flsl::check_ties 10.08 {10 12}] 0
+    }
+} -result {tie piece 5.375 to 5.665 holds no contact}
+
+test layout-9.16 {gaps next to the edge contacts leave an edge piece under Act.d} -body {
+    list [flsl::check_ties 10.08 {1}] [flsl::check_ties 10.08 {2}] [flsl::check_ties 10.08 {18}] [flsl::check_ties 10.08 {19}]
+} -result {{{tie piece 0.000 to 0.390 has 0.1170 um2 of Activ, under Act.d}} {} {} {{tie piece 9.690 to 10.080 has 0.1170 um2 of Activ, under Act.d}}}
+
+test layout-9.17 {gaps at the edge contacts lie outside the cell's inner contacts} -body {
+    list [flsl::check_ties 10.08 {0}] [flsl::check_ties 10.08 {20}]
+} -result {{{tie gap at contact 0 lies outside the 21 sites}} {{tie gap at contact 20 lies outside the 21 sites}}}
+
+test layout-9.18 {the plan draws a network in the wrong row} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    set upper [dict get $plan rows upper]
+    set groups [dict get $upper groups]
+    lset groups 0 {{H_I order {A1_N A2_N B1_N}}}
+    dict set plan rows upper groups $groups
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: the plan draws H_I in the wrong row}
+
+test layout-9.19 {a plan without its upper row} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict unset plan rows upper
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: the plan has no upper row}
+
+test layout-9.20 {a plan with a third row} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict set plan rows middle {}
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: unknown row middle}
+
+test layout-9.21 {an N band contact sent to the top wire} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict set plan rows lower targets {0 n 0} top_wire
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: only a P band contact reaches the top wire}
+
+test layout-9.22 {a cross-row net with no contact on either track of a row} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict set plan rows upper targets {2 n 0} {}
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: N_LI reaches neither track of the row that its crossing joins}
+
+test layout-9.23 {the top wire of Y holds two access points on one rectangle} -body {
+    flsl::layout flsl_aoi21_1 [layout_test::plan_of flsl_aoi21_1]
+    set found {}
+    foreach label $flsl::labels {
+        lassign $label net x0 y0 x1 y1
+        if {$net eq "Y"} {lappend found [layout_test::round $y0] [layout_test::round $y1] [llength [template::access_points $x0 $y0 $x1 $y1]]}
+    }
+    set found
+} -result {2.415 2.625 2}
+
 # TOP AND BOTTOM TRACKS
 namespace eval layout_test {
 
