@@ -7,23 +7,30 @@ The routed test block
 celltest is a small structural block (``blocks/celltest/celltest.v``) that places every row cell
 beside kit cells and routes it, so that signoff's routed check can run DRC and LVS on the cells in
 a block. Three kit flip-flops register the inputs ``in_a``, ``in_b`` and ``in_c``, and each drives
-the two rails of its net from Q and Q_N. Two FLSL chains compute ``~(a & b | c)`` and
-``a & (b | c)``, and a third stage takes the NAND of both chain outputs with their complements. The
-three results are registered again and leave on ``out_x``, ``out_y`` and ``out_z``. The Y_N of
-that last stage has no load, and every other FLSL output drives the next cell's pair.
+the two rails of its net from Q and Q_N.
 
-====================  ==================================  =====
-Instance              Kind                                Count
-====================  ==================================  =====
-sg13g2_dfrbp_1        kit flip-flop with reset            6
-flsl_inv_1            FLSL inverter, also a rail buffer   3
-flsl_nand2_1          FLSL NAND                           3
-flsl_nor2_1           FLSL NOR                            2
-sg13g2_inv_1          kit clock inverter, in the netlist  1
-sg13g2_inv_2          kit clock inverter, in the netlist  1
-sg13g2_buf_4          kit buffer, added by CTS            3
-sg13g2_fill_1, _2     kit fill                            10, 281
-====================  ==================================  =====
+Chain X computes ``~(a & b | c)`` with a NAND, an inverter, an AOI21, a NOR and a second AOI21.
+Chain Y computes ``a & (b | c)`` with a NOR, an inverter, an OAI21, a NAND, a second inverter and
+a second OAI21. Each AOI21 and OAI21 stage takes terms that its chain already holds, so the chain's
+function is kept to the end. A stage that needs the complement of a signal takes its pair with the
+rails swapped (x_nor takes p2_n on A). Chain Z is the NAND of both chain outputs. The three
+results are registered again and leave on ``out_x``, ``out_y`` and ``out_z``. The Y_N of z_nand
+has no load, and every other FLSL output drives the next cell's pair.
+
+=================  =======================================================  =======  ======================
+Master             Kind                                                     Count    Instances
+=================  =======================================================  =======  ======================
+sg13g2_dfrbp_1     kit flip-flop with reset                                 6        reg_a..c, reg_x..z
+flsl_inv_1         FLSL inverter                                            3        x_inv, y_inv0, y_inv1
+flsl_nand2_1       FLSL NAND                                                3        x_nand, y_nand, z_nand
+flsl_nor2_1        FLSL NOR                                                 2        x_nor, y_nor
+flsl_aoi21_1       FLSL AND-OR-invert ``~(A1 & A2 | B1)``, double-height    2        x_aoi0, x_aoi1
+flsl_oai21_1       FLSL OR-AND-invert ``~((A1 | A2) & B1)``, double-height  2        y_oai0, y_oai1
+sg13g2_inv_1       kit clock inverter, in the netlist                       1        clk_inv0
+sg13g2_inv_2       kit clock inverter, in the netlist                       1        clk_inv1
+sg13g2_buf_4       kit buffer, added by CTS                                 3
+sg13g2_fill_1, _2  kit fill                                                 17, 430
+=================  =======================================================  =======  ======================
 
 =========  =========  ==========================
 Port       Direction  Use
@@ -39,6 +46,51 @@ A new row cell joins with one instance line in ``celltest.v``. The flow reads th
 every ``flsl_`` master that the netlist uses, and ``make block`` depends on every cell of
 ``CELLS``. The test ``flow-1.5`` fails while the netlist leaves a cell of ``CELLS`` out.
 
+Double-height cells
+-------------------
+
+flsl_aoi21_1 and flsl_oai21_1 are 10.08 um wide on FLSLDoubleSite (0.48 x 7.56 um). VSS runs on
+both outer rails and VDD on the middle rail at y = 3.78 um. The lower row holds every device that
+a true input gates and the upper row every device that a complement gates, so no input crosses
+the middle rail. Only the four local nets that join the rows (N_HD, N_LD, N_HI and N_LI) cross
+it, in GatPoly through gaps in the middle NWell tie. In both cells as drawn these crossings are
+centred at 1.005, 4.845, 5.235 and 9.075 um from the left edge.
+
+When a master of the netlist uses a site other than CoreSite, ``flow/pnr.tcl`` passes that site
+to ``initialize_floorplan`` with ``-additional_sites``. OpenROAD then starts a double row on every
+R0 row of CoreSite and alternates R0 and MX, so both outer rails of a double row are VSS. The
+celltest core holds 14 CoreSite rows and 7 FLSLDoubleSite rows.
+
+Where a Metal4 strap crosses a middle VDD rail, pdngen places a Via1 array on a Metal2 pad
+without regard to the cell's OBS (Design review, finding 15). The crossings are in GatPoly and
+the cells hold no Metal2, so the pad has nothing to short. Only routed LVS would find such a
+short, and only where a cell sits under a strap. Two instances are therefore placed by hand
+through ``fixed_placements`` in ``blocks/celltest/config.tcl``, both mirrored (MY) on R0 double
+rows. x_aoi1 is placed so that the VDD strap at x = 20.28 um covers two of its crossings. y_oai1
+lies across the VSS strap at x = 30.28 um, between its crossings at 29.235 and 33.075 um, so none
+of its crossings is covered. The placer put x_aoi0 and y_oai0 on MX double rows.
+
+========  ============  ===========  ===============================
+Instance  Corner (um)   Orientation  Crossings under a Metal4 strap
+========  ============  ===========  ===============================
+x_aoi1    15.36, 22.68  MY           4.845 and 5.235 (VDD)
+y_oai1    24.00, 37.80  MY           none
+========  ============  ===========  ===============================
+
+The flow refuses a fixed placement that is off whole sites and rows, names an instance twice or
+has an orientation other than R0, MX, MY or R180. After the floorplan it places each instance
+with ``place_inst -status FIRM``, so that global and detailed placement leave it alone. It then
+requires a row of the cell's own site at that corner and an orientation that keeps the row's
+rails (R0 or MY on an R0 row, MX or R180 on an MX row). This row check is done in the script
+because ``check_placement`` accepts a fixed cell whose rails are swapped against its row. After
+fill the run stops if a fixed instance has left its corner or orientation.
+
+``crossing_offsets`` in the same file gives each crossing as an offset from the left edge of the
+cell as drawn. Before the floorplan the run stops unless each entry names a double-height
+instance and lies inside its width. At the end each offset is turned into a die x (counted from
+the right edge for MY and R180), and a ``figure: crossing`` line names the Metal4 straps that
+cover that point on the middle rail.
+
 Building
 --------
 
@@ -49,18 +101,21 @@ log ``pnr.log``. It can also be run on its own::
     BLOCK=celltest openroad -exit -no_init flow/pnr.tcl
 
 The block's settings are in ``blocks/celltest/config.tcl`` (utilization, margins, placement
-density, clock, power straps and cores). ``CORES`` in the environment overrides the core count.
-The script is the same for every block of ``blocks/``. It does the following:
+density, clock, power straps, cores, fixed placements and crossing offsets). ``CORES`` in the
+environment overrides the core count. The script is the same for every block of ``blocks/``. It
+does the following:
 
 - reads the kit's technology and cell LEF, ``lef/flsl_sites.lef``, the built LEF of each FLSL
   master, the kit's typical 1.2 V Liberty and the netlist. The FLSL cells have no Liberty yet, so
   nothing is timed and placement is not timing driven.
-- sizes the core from the cell area and the utilization, on CoreSite, with margins of whole sites
-  and rows, and makes tracks with the template's pitches (Metal2 x = k * 0.48, Metal1 and Metal3
-  y = k * 0.42). Metal4 and Metal5 use the pitches of the ORFS ihp-sg13g2 platform.
-- places the pins on Metal2 and Metal3, and builds the power grid from Metal1 rails on the rows
-  and Metal4 straps that reach the die edge and serve as the VDD and VSS pins. No tap cells are
-  placed, because every kit and FLSL cell has its own tie strips.
+- checks the fixed placements and the crossing offsets.
+- sizes the core from the cell area and the utilization, on CoreSite and any other site that a
+  master uses, with margins of whole sites and rows, and makes tracks with the template's
+  pitches (Metal2 x = k * 0.48, Metal1 and Metal3 y = k * 0.42). Metal4 and Metal5 use the
+  pitches of the ORFS ihp-sg13g2 platform.
+- places the pins on Metal2 and Metal3, then the fixed instances, and builds the power grid from
+  Metal1 rails on the rows and Metal4 straps that reach the die edge and serve as the VDD and VSS
+  pins. No tap cells are placed, because every kit and FLSL cell has its own tie strips.
 - runs global and detailed placement, then clock tree synthesis from kit buffers under the
   netlist's two clock inverters, and legalizes again.
 - routes on Metal2 to Metal5 (at most 50 congestion iterations and 64 detailed routing
@@ -69,34 +124,53 @@ The script is the same for every block of ``blocks/``. It does the following:
 - streams the DEF to GDS with KLayout (``flow/def2gds.py``), replacing each cell's LEF view with
   its GDS from the kit or ``build/gds``. Each port name is written on the drawn metal (x/0) as
   well as on the map's text datatype. A cell with no GDS stops the run.
+- prints the core and die size, the instance count of each master, the crossing lines and its
+  own run time as ``figure:`` lines.
 
-No step draws random numbers. Two runs, on two and on four cores, wrote the same DEF.
+A second run of the script on four cores wrote the same DEF as the run on two cores.
 
 Results
 -------
 
-The figures are from one ``make block`` run on two cores, with the cells built from commit
-afc0444.
+The figures are from one ``make -j4 all`` of commit 71116dd, which routed the block on the two
+cores that ``config.tcl`` sets. They are the ``figure:`` lines and the router's report in
+``pnr.log``.
 
-============================  ===============================================
+============================  ==================================================
 Figure                        Value
-============================  ===============================================
-Core                          39.84 x 41.58 um (1656.55 um2), 11 rows
-Die                           50.40 x 56.70 um (2857.68 um2)
-Instances                     19 logic and clock cells, 291 fill
-Wire length                   754 um (386 um Metal2, 368 um Metal3), 148 vias
+============================  ==================================================
+Core                          47.52 x 52.92 um (2514.76 um2)
+Rows                          14 of CoreSite, 7 of FLSLDoubleSite
+Die                           58.08 x 68.04 um (3951.76 um2)
+Instances                     23 logic and clock cells, 447 fill
+Wire length                   1099 um (510 um Metal2, 589 um Metal3), 215 vias
 Detailed routing violations   0
-Run time of ``make block``    10.4 s on 2 cores
-============================  ===============================================
+Run time of ``flow/pnr.tcl``  14.6 s on 2 cores
+============================  ==================================================
 
-``signoff run`` with the ``[routed]`` table below passed the routed check in 15 s. It found the
-three cells as now drawn, 324 matching devices in LVS and no violation in the kit's KLayout deck::
+The same run printed these crossings. The y is the middle VDD rail of each instance.
 
-    [routed]
-    odb = "build/block/celltest/6_final.odb"
-    gds = "build/block/celltest/6_final.gds"
+========  ===========  ======  =====  ==============
+Instance  Offset (um)  x (um)  y      Under
+========  ===========  ======  =====  ==============
+x_aoi1    1.005        24.435  26.46  no strap
+x_aoi1    4.845        20.595  26.46  Metal4 VDD
+x_aoi1    5.235        20.205  26.46  Metal4 VDD
+x_aoi1    9.075        16.365  26.46  no strap
+y_oai1    1.005        33.075  41.58  no strap
+y_oai1    4.845        29.235  41.58  no strap
+y_oai1    5.235        28.845  41.58  no strap
+y_oai1    9.075        25.005  41.58  no strap
+========  ===========  ======  =====  ==============
 
-The kit's ``run_drc.py --mp=4`` on ``6_final.gds`` found no violation with ``--no_density``
-(58 s). The full deck (61 s) adds only the global minimum densities of Metal1 to Metal5,
-TopMetal1, TopMetal2, Activ and GatPoly (M1.j to M5.j, TM1.c, TM2.c, AFil.g, GFil.g), because
-the flow draws no density fill. Timing and antennas are not checked on this block.
+The routed check of ``signoff run signoff/flsl.toml`` judges that the block uses every row cell
+as now drawn and that it passes DRC and LVS. It does not check the block's timing, antennas or
+density. On the build above, ``signoff run signoff/flsl.toml --only routed`` found all five FLSL
+cells as now drawn, 420 matching devices in LVS and no violation in the kit's KLayout deck::
+
+    PASS  routed       7 of 7 items passed, 14 s
+    SIGNOFF PARTIAL flsl (not signed off): 1 passed; not run: lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt, goals, faults
+
+The flow draws no density fill, so the kit's global density rules (M1.j to M5.j, TM1.c, TM2.c,
+AFil.g and GFil.g) are open for this GDS, as ``gulls:block:celltest_fill`` on the pending list
+records. Timing and antennas are not checked on this block.

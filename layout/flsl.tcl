@@ -50,11 +50,21 @@ namespace eval flsl {
         error "unknown role $role"
     }
 
+    proc length_of {role} {
+        switch -glob -- $role {
+            PD_* {return $sizing::L_NL}
+            PU_* {return $sizing::L_PL}
+            H_*  {return $sizing::L_NH}
+            F_*  {return $sizing::L_PF}
+        }
+        error "unknown role $role"
+    }
+
     # Gate centre to contact centre: Cnt.f beside a full-width device, Gat.d from
     # the gate's end cap to the contact's Activ pad beside a narrow one.
-    proc gate_to_contact {w} {
+    proc gate_to_contact {w {l 0.13}} {
         set half_cont [expr {$template::cont_size / 2.0}]
-        set half_gate [expr {[template::rule Gat.a] / 2.0}]
+        set half_gate [expr {$l / 2.0}]
         if {$w >= 0.30 - 1e-9} {
             return [expr {$half_cont + [template::rule Cnt.f] + $half_gate}]
         }
@@ -216,7 +226,7 @@ namespace eval flsl {
                 set items [strip $network $mid $flip]
             }
             dict set group strips $band [dict create role $role type $type \
-                w [width_of $role] items $items]
+                w [width_of $role] l [length_of $role] items $items]
             dict lappend group roles $role
         }
         set orders {}
@@ -243,9 +253,9 @@ namespace eval flsl {
                 set b [lindex [dict get $s items] $i]
                 set node [expr {[lindex $a 0] eq "g" ? $b : $a}]
                 if {[lindex $node 0] eq "c"} {
-                    set step [expr {max($step, [gate_to_contact [dict get $s w]])}]
+                    set step [expr {max($step, [gate_to_contact [dict get $s w] [dict get $s l]])}]
                 } else {
-                    set step [expr {max($step, ([template::rule Gat.a] + [template::rule Gat.b]) / 2.0)}]
+                    set step [expr {max($step, ([dict get $s l] + [template::rule Gat.b]) / 2.0)}]
                 }
             }
             set x [on_grid [expr {$x + $step}]]
@@ -415,7 +425,13 @@ namespace eval flsl {
                             lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half]
                         }
                     } elseif {$kind eq "g"} {
-                        add $fet [expr {$xi - 0.065}] $base [expr {$xi + 0.065}] [expr {$base + $w}] $name
+                        set half [expr {[dict get $s l] / 2.0}]
+                        add $fet [expr {$xi - $half}] $base [expr {$xi + $half}] [expr {$base + $w}] $name
+                        if {$half > 0.065 + 1e-9} {
+                            # end caps of a long gate as wide as its channel
+                            set cap [template::rule Gat.c]
+                            add poly [expr {$xi - $half}] [expr {$base - $cap}] [expr {$xi + $half}] [expr {$base + $w + $cap}] $name
+                        }
                         dict lappend columns $name [list $xi [expr {$base - [template::rule Gat.c]}] \
                             [expr {$base + $w + [template::rule Gat.c]}] $gindex $column]
                         incr column

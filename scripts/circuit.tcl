@@ -16,6 +16,7 @@ namespace eval circuit {
         F_I  pmos N_LI  VSS  1 0
     }
     variable width_of {PD W_NL PU W_PL H W_NH F W_PF}
+    variable length_of {PD L_NL PU L_PL H L_NH F L_PF}
     variable model_of {nmos sg13_lv_nmos pmos sg13_lv_pmos}
     variable bulk_of  {nmos VSS pmos VDD}
     variable reserved {Y VDD VSS series parallel}
@@ -263,13 +264,14 @@ namespace eval circuit {
     # DEVICES
     proc sizes {} {
         set result [dict create]
-        foreach name {W_NL W_PL W_NH W_PF length} {
+        foreach name {W_NL L_NL W_PL L_PL W_NH L_NH W_PF L_PF} {
             if {![info exists ::sizing::$name]} {
                 error "sizing: $name is not set"
             }
             set value [set ::sizing::$name]
             if {![string is double -strict $value] || $value <= 0} {
-                error "sizing: $name = \"$value\" is not a positive width"
+                set kind [expr {[string index $name 0] eq "W" ? "width" : "length"}]
+                error "sizing: $name = \"$value\" is not a positive $kind"
             }
             dict set result $name $value
         }
@@ -317,6 +319,7 @@ namespace eval circuit {
 
     proc devices {circuit {sizes {}}} {
         variable width_of
+        variable length_of
         variable model_of
         variable bulk_of
 
@@ -329,6 +332,7 @@ namespace eval circuit {
             dict with network {}
             set group [lindex [split $role _] 0]
             set width [dict get $sizes [dict get $width_of $group]]
+            set length [dict get $sizes [dict get $length_of $group]]
             set counter 0
             foreach device [Expand $tree $upper $lower $role counter] {
                 lassign $device gate drain source
@@ -339,7 +343,7 @@ namespace eval circuit {
                 dict set seen $name 1
                 lappend result [dict create name $name drain $drain gate $gate source $source \
                     bulk [dict get $bulk_of $type] model [dict get $model_of $type] \
-                    w $width l [dict get $sizes length]]
+                    w $width l $length]
             }
         }
         return $result

@@ -208,16 +208,16 @@ test circuit-4.5 {oai21 has 24 devices and one inner node in each network} -body
     list [llength $devices] [lsort [dict keys $nodes]]
 } -result {24 {F_D_1 F_I_1 H_D_1 H_I_1 PD_D_1 PD_I_1 PU_D_1 PU_I_1}}
 
-test circuit-4.6 {widths by role from sizing} -body {
-    set sizes {W_NL 0.1 W_PL 0.2 W_NH 0.3 W_PF 0.4 length 0.5}
+test circuit-4.6 {widths and lengths by role from sizing} -body {
+    set sizes {W_NL 0.1 W_PL 0.2 W_NH 0.3 W_PF 0.4 L_NL 0.5 L_PL 0.6 L_NH 0.7 L_PF 0.8}
     lmap device [circuit::devices [circuit::read [file join $root cells flsl_inv_1.tcl]] $sizes] {
         list [dict get $device w] [dict get $device l]
     }
-} -result {{0.1 0.5} {0.2 0.5} {0.3 0.5} {0.4 0.5} {0.1 0.5} {0.2 0.5} {0.3 0.5} {0.4 0.5}}
+} -result {{0.1 0.5} {0.2 0.6} {0.3 0.7} {0.4 0.8} {0.1 0.5} {0.2 0.6} {0.3 0.7} {0.4 0.8}}
 
 test circuit-4.7 {default widths come from the sizing namespace} -body {
     set device [lindex [circuit::devices [circuit::read [file join $root cells flsl_inv_1.tcl]]] 2]
-    expr {[dict get $device w] == $::sizing::W_NH && [dict get $device l] == $::sizing::length}
+    expr {[dict get $device w] == $::sizing::W_NH && [dict get $device l] == $::sizing::L_NH}
 } -result 1
 
 test circuit-4.8 {an input repeated in one network stops device naming} -body {
@@ -250,6 +250,24 @@ test circuit-4.11 {zero sizing value} -setup {
 } -cleanup {
     set ::sizing::W_NH $saved
 } -returnCodes error -result {sizing: W_NH = "0" is not a positive width}
+
+test circuit-4.12 {missing length} -setup {
+    set saved $::sizing::L_NH
+    unset ::sizing::L_NH
+} -body {
+    circuit::sizes
+} -cleanup {
+    set ::sizing::L_NH $saved
+} -returnCodes error -result {sizing: L_NH is not set}
+
+test circuit-4.13 {negative length} -setup {
+    set saved $::sizing::L_PF
+    set ::sizing::L_PF -0.13
+} -body {
+    circuit::sizes
+} -cleanup {
+    set ::sizing::L_PF $saved
+} -returnCodes error -result {sizing: L_PF = "-0.13" is not a positive length}
 
 # PORTS
 test circuit-5.1 {inverter ports} -body {

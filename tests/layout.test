@@ -754,6 +754,80 @@ test layout-9.23 {the top wire of Y holds two access points on one rectangle} -b
     set found
 } -result {2.415 2.625 2}
 
+# DEVICE SIZES
+namespace eval layout_test {
+    variable sizes {W_NL W_PL W_NH W_PF L_NL L_PL L_NH L_PF}
+
+    # Problems of every cell's committed plan at one size point, empty when
+    # every plan lays out. The sizing namespace is restored afterwards.
+    proc at_sizes {values} {
+        variable sizes
+        set saved {}
+        foreach name $sizes {lappend saved $name [set ::sizing::$name]}
+        set result {}
+        try {
+            dict for {name value} $values {set ::sizing::$name $value}
+            foreach cell [concat $::layout_test::cells $::layout_test::doubles] {
+                if {[catch {flsl::layout $cell [plan_of $cell]} message]} {
+                    lappend result $cell [llength [split $message \n]]
+                }
+            }
+        } finally {
+            dict for {name value} $saved {set ::sizing::$name $value}
+        }
+        return $result
+    }
+}
+
+test layout-10.1 {gate to contact pitch grows with the channel length} -body {
+    lmap pair {{0.30 0.13} {0.30 1.0} {0.15 0.13} {0.15 0.50}} {
+        layout_test::round [flsl::gate_to_contact {*}$pair]
+    }
+} -result {0.255 0.690 0.285 0.470}
+
+test layout-10.2 {a header of L = 0.20 um is drawn 0.20 um long with end caps as wide} -setup {
+    set saved $sizing::L_NH
+} -body {
+    set sizing::L_NH 0.20
+    flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]
+    set found {}
+    foreach shape [layout_test::shapes_of nmos] {
+        lassign $shape layer x0 y0 x1 y1 gate
+        lappend found [layout_test::round [expr {$x1 - $x0}]]
+    }
+    set caps 0
+    foreach shape [layout_test::shapes_of poly] {
+        lassign $shape layer x0 y0 x1 y1
+        if {abs($x1 - $x0 - 0.20) < 1e-9} {incr caps}
+    }
+    list [lsort $found] $caps [flsl::check]
+} -cleanup {
+    set sizing::L_NH $saved
+} -result {{0.130 0.130 0.200 0.200} 2 {}}
+
+# Every cell must lay out at the corners of the sizing grid (widths 0.15 to
+# 2.4 um, lengths 0.13 to 1.0 um). The generator draws one finger a device
+# and its plans hold fixed offsets, so these corners are refused today.
+test layout-10.3 {every plan at the least sizes} -constraints knownMiss -body {
+    layout_test::at_sizes {W_NL 0.15 W_PL 0.15 W_NH 0.15 W_PF 0.15 L_NL 0.13 L_PL 0.13 L_NH 0.13 L_PF 0.13}
+} -result {}
+
+test layout-10.4 {every plan at W_NH = W_PF = 2.4 um and L_NH = 1.0 um} -constraints knownMiss -body {
+    layout_test::at_sizes {W_NH 2.4 W_PF 2.4 L_NH 1.0}
+} -result {}
+
+test layout-10.5 {every plan at W_NH = W_PF = 1.2 um and L_NH = 1.0 um} -constraints knownMiss -body {
+    layout_test::at_sizes {W_NH 1.2 W_PF 1.2 L_NH 1.0}
+} -result {}
+
+test layout-10.6 {every plan at L_NH = 1.0 um with the present widths} -constraints knownMiss -body {
+    layout_test::at_sizes {L_NH 1.0}
+} -result {}
+
+test layout-10.7 {every plan at L_NH = 0.15 um, one grid step above the least length} -body {
+    layout_test::at_sizes {L_NH 0.15}
+} -result {}
+
 # TOP AND BOTTOM TRACKS
 namespace eval layout_test {
 

@@ -11,7 +11,7 @@ set cores        2
 
 # DOUBLE-HEIGHT CELLS
 # Lower left corner in um and orientation. The VDD strap at x = 20.28 covers the two middle
-# crossings of x_aoi1, and y_oai1 sits between two straps.
+# crossings of x_aoi1. The VSS strap at x = 30.28 runs over y_oai1 clear of its crossings.
 set fixed_placements {
     {x_aoi1 15.36 22.68 MY}
     {y_oai1 24.00 37.80 MY}
