@@ -182,6 +182,77 @@ namespace eval flsl {
         return $items
     }
 
+    # FINGERS
+    # A network with several fingers repeats its strip, every other copy
+    # reversed, so that neighbouring copies share the contact between them.
+    # Inner nodes of a copy after the first take the finger's suffix, as in
+    # the schematic. Each item keeps the index of the item it copies (origin)
+    # and each gate its finger's width.
+    proc fingered {network items widths} {
+        set ends [list [dict get $network upper] [dict get $network lower]]
+        set count [llength $items]
+        set result {}
+        set origins {}
+        set gate_widths {}
+        set finger 0
+        foreach width $widths {
+            set suffix [expr {$finger == 0 ? "" : "_f[expr {$finger + 1}]"}]
+            set indices {}
+            for {set i 0} {$i < $count} {incr i} {lappend indices $i}
+            if {$finger % 2} {set indices [lreverse $indices]}
+            if {$finger > 0} {set indices [lrange $indices 1 end]}
+            foreach i $indices {
+                lassign [lindex $items $i] kind name
+                if {$kind ne "g" && $name ni $ends} {append name $suffix}
+                lappend result [list $kind $name]
+                lappend origins $i
+                lappend gate_widths [expr {$kind eq "g" ? $width : ""}]
+            }
+            incr finger
+        }
+        return [dict create items $result origins $origins widths $gate_widths fingers [llength $widths]]
+    }
+
+    # Column number, counted over the gates of the first finger, of the gate
+    # whose copy is item i.
+    proc base_column {items origins i} {
+        set origin [lindex $origins $i]
+        set count 0
+        for {set j 0} {$j < [llength $items]} {incr j} {
+            if {[lindex $origins $j] == $origin} break
+            if {[lindex $items $j 0] eq "g"} {incr count}
+        }
+        return $count
+    }
+
+    # Plan columns {group column} with every finger that copies them. A column
+    # that the input does not have is passed on for the caller to refuse.
+    proc finger_columns {members extents origin} {
+        set result {}
+        foreach m $members {
+            lassign $m group column
+            set found 0
+            dict for {key extent} $extents {
+                if {[lindex $key 0] != $group} continue
+                if {[dict exists $origin $key] && [dict get $origin $key] == $column && $key ni $result} {
+                    lappend result $key
+                    set found 1
+                }
+            }
+            if {!$found && $m ni $result} {lappend result $m}
+        }
+        return $result
+    }
+
+    # Width of the gate at or next to item i of a strip.
+    proc width_at {strip i} {
+        set widths [dict get $strip widths]
+        foreach j [list $i [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j >= 0 && $j < [llength $widths] && [lindex $widths $j] ne ""} {return [lindex $widths $j]}
+        }
+        return [dict get $strip w]
+    }
+
     proc gates {items} {
         set result {}
         foreach item $items {
@@ -225,13 +296,19 @@ namespace eval flsl {
             } else {
                 set items [strip $network $mid $flip]
             }
-            dict set group strips $band [dict create role $role type $type \
-                w [width_of $role] l [length_of $role] items $items]
+            set widths [circuit::fingers [width_of $role]]
+            set strip [fingered $network $items $widths]
+            dict set strip role $role
+            dict set strip type $type
+            dict set strip w [tcl::mathfunc::max {*}$widths]
+            dict set strip l [length_of $role]
+            dict set strip base [gates $items]
+            dict set group strips $band $strip
             dict lappend group roles $role
         }
         set orders {}
         dict for {band strip} [dict get $group strips] {
-            lappend orders [gates [dict get $strip items]]
+            lappend orders [dict get $strip base]
         }
         if {[llength $orders] == 2 && [lindex $orders 0] ne [lindex $orders 1]} {
             error "[dict get $group roles]: gate orders differ ([lindex $orders 0] / [lindex $orders 1])"
@@ -243,17 +320,19 @@ namespace eval flsl {
     # Slot positions relative to the group's first contact.
     proc place_group {group} {
         set strips [dict values [dict get $group strips]]
-        set count [llength [dict get [lindex $strips 0] items]]
+        set count [tcl::mathfunc::max {*}[lmap s $strips {llength [dict get $s items]}]]
         set xs [list 0.0]
         set x 0.0
         for {set i 1} {$i < $count} {incr i} {
             set step 0.0
             foreach s $strips {
+                if {$i >= [llength [dict get $s items]]} continue
                 set a [lindex [dict get $s items] [expr {$i - 1}]]
                 set b [lindex [dict get $s items] $i]
                 set node [expr {[lindex $a 0] eq "g" ? $b : $a}]
+                set gate [expr {[lindex $a 0] eq "g" ? $i - 1 : $i}]
                 if {[lindex $node 0] eq "c"} {
-                    set step [expr {max($step, [gate_to_contact [dict get $s w] [dict get $s l]])}]
+                    set step [expr {max($step, [gate_to_contact [width_at $s $gate] [dict get $s l]])}]
                 } else {
                     set step [expr {max($step, ([dict get $s l] + [template::rule Gat.b]) / 2.0)}]
                 }
@@ -288,6 +367,8 @@ namespace eval flsl {
         }
         set devices [dict create]
         foreach d [circuit::devices $circuit] {
+            # a plan orders the first finger; the others repeat it
+            if {[dict get $d finger] > 0} continue
             regexp {^X([A-Z]+_[DI])_} [dict get $d name] -> role
             dict lappend devices $role $d
         }
@@ -307,19 +388,8 @@ namespace eval flsl {
         return $width
     }
 
-    # ROW
-    # Draws the groups of one row with their stems, tracks, poly and pins, and
-    # returns the row's right end. Roles are the networks the row must draw.
-    # Options: double (a row of a double-height cell, whose footers take their
-    # N_L node to the top track) and crossings (net -> contact x of the GatPoly
-    # crossing that the net's top track must reach).
-    proc row {cell plan networks devices roles options} {
-        variable labels
-        set double [expr {[dict exists $options double] && [dict get $options double]}]
-        set crossings [expr {[dict exists $options crossings] ? [dict get $options crossings] : {}}]
-        set lv [levels]
-
-        # groups and x positions
+    # Groups of one row with their slot positions, left to right.
+    proc place_row {cell plan networks devices roles} {
         set groups {}
         set drawn {}
         foreach spec [dict get $plan groups] {
@@ -371,6 +441,22 @@ namespace eval flsl {
             lappend placed $group
             incr index
         }
+        return $placed
+    }
+
+    # ROW
+    # Draws the groups of one row with their stems, tracks, poly and pins, and
+    # returns the row's right end. Roles are the networks the row must draw.
+    # Options: double (a row of a double-height cell, whose footers take their
+    # N_L node to the top track) and crossings (net -> contact x of the GatPoly
+    # crossing that the net's top track must reach).
+    proc row {cell plan networks devices roles options} {
+        variable labels
+        set double [expr {[dict exists $options double] && [dict get $options double]}]
+        set crossings [expr {[dict exists $options crossings] ? [dict get $options crossings] : {}}]
+        set lv [levels]
+
+        set placed [place_row $cell $plan $networks $devices $roles]
         set right [expr {[lindex [dict get [lindex $placed end] abs] end] + 0.26}]
         variable placed_groups $placed
 
@@ -382,6 +468,7 @@ namespace eval flsl {
 
         # devices, contacts and gate columns
         set columns {}
+        set column_origin [dict create]
         set stems {}
         set gindex 0
         foreach group $placed {
@@ -394,28 +481,44 @@ namespace eval flsl {
                     error "$cell: [dict get $s role] is $w um wide, the N band ends at $top_limit um"
                 }
                 set items [dict get $s items]
+                set origins [dict get $s origins]
+                set gate_widths [dict get $s widths]
                 set diff [expr {$band eq "n" ? "ndiff" : "pdiff"}]
                 set fet [expr {$band eq "n" ? "nmos" : "pmos"}]
                 set cont [expr {$band eq "n" ? "ndc" : "pdc"}]
                 set first [lindex $abs 0]
-                set last [lindex $abs end]
-                if {$w >= 0.30 - 1e-9} {
+                set last [lindex $abs [expr {[llength $items] - 1}]]
+                set uniform [expr {[llength [lsort -unique [lsearch -all -inline -not $gate_widths ""]]] == 1}]
+                if {$uniform && $w >= 0.30 - 1e-9} {
                     add $diff [expr {$first - 0.15}] $base [expr {$last + 0.15}] [expr {$base + $w}]
-                } else {
+                } elseif {$uniform} {
                     add $diff $first $base $last [expr {$base + $w}]
+                } else {
+                    # fingers of unequal width, each its own Activ between its contacts
+                    for {set i 1} {$i < [llength $items] - 1} {incr i} {
+                        set gw [lindex $gate_widths $i]
+                        if {$gw eq ""} continue
+                        set x0 [lindex $abs [expr {$i - 1}]]
+                        set x1 [lindex $abs [expr {$i + 1}]]
+                        if {$gw >= 0.30 - 1e-9 && $i == 1} {set x0 [expr {$x0 - 0.15}]}
+                        if {$gw >= 0.30 - 1e-9 && $i == [llength $items] - 2} {set x1 [expr {$x1 + 0.15}]}
+                        add $diff $x0 $base $x1 [expr {$base + $gw}]
+                    }
                 }
                 set i 0
                 set column 0
+                set gates_seen 0
                 foreach item $items {
                     set xi [lindex $abs $i]
                     lassign $item kind name
                     if {$kind eq "c"} {
-                        if {$w < 0.30 - 1e-9} {
-                            add $diff [expr {$xi - 0.15}] $base [expr {$xi + 0.15}] [expr {$base + $tall}]
+                        set near [width_at $s $i]
+                        if {$near < 0.30 - 1e-9} {
+                            add $diff [expr {$xi - 0.15}] $base [expr {$xi + 0.15}] [expr {$base + max($near, 0.30)}]
                         }
                         add $cont [expr {$xi - 0.08}] [expr {$base + 0.07}] [expr {$xi + 0.08}] [expr {$base + 0.23}] $name
                         add metal1 [expr {$xi - 0.13}] [expr {$base + 0.07}] [expr {$xi + 0.13}] [expr {$base + 0.23}] $name
-                        set key [list $gindex $band $i]
+                        set key [list $gindex $band [lindex $origins $i]]
                         set targets [default_targets $name $band $double]
                         if {[dict exists $targets_of $key]} {
                             set targets [dict get $targets_of $key]
@@ -425,15 +528,18 @@ namespace eval flsl {
                             lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half]
                         }
                     } elseif {$kind eq "g"} {
+                        set gw [lindex $gate_widths $i]
                         set half [expr {[dict get $s l] / 2.0}]
-                        add $fet [expr {$xi - $half}] $base [expr {$xi + $half}] [expr {$base + $w}] $name
+                        add $fet [expr {$xi - $half}] $base [expr {$xi + $half}] [expr {$base + $gw}] $name
                         if {$half > 0.065 + 1e-9} {
                             # end caps of a long gate as wide as its channel
                             set cap [template::rule Gat.c]
-                            add poly [expr {$xi - $half}] [expr {$base - $cap}] [expr {$xi + $half}] [expr {$base + $w + $cap}] $name
+                            add poly [expr {$xi - $half}] [expr {$base - $cap}] [expr {$xi + $half}] [expr {$base + $gw + $cap}] $name
                         }
                         dict lappend columns $name [list $xi [expr {$base - [template::rule Gat.c]}] \
-                            [expr {$base + $w + [template::rule Gat.c]}] $gindex $column]
+                            [expr {$base + $gw + [template::rule Gat.c]}] $gindex $column]
+                        set base_gates [dict get $s base]
+                        dict set column_origin [list $gindex $column] [base_column $items $origins $i]
                         incr column
                     }
                     incr i
@@ -534,6 +640,7 @@ namespace eval flsl {
                 set level [lindex $entry 0]
                 if {![dict exists $lv link_$level]} {error "$cell: unknown link level $level"}
                 set members [expr {[llength $entry] > 1 ? [lrange $entry 1 end] : [dict keys $extents]}]
+                set members [finger_columns $members $extents $column_origin]
                 lassign [dict get $lv link_$level] l0 l1
                 set xs {}
                 foreach m $members {
@@ -550,7 +657,7 @@ namespace eval flsl {
             lassign [dict get $lv pad_cont] c0 c1
             lassign [dict get $lv pin_track] b0 b1
             set bar {}
-            foreach m $padded {
+            foreach m [finger_columns $padded $extents $column_origin] {
                 if {![dict exists $extents $m]} {error "$cell: no column $m for the pad of $input"}
                 lassign [dict get $extents $m] xi ylo yhi
                 dict set extents $m [list $xi $ylo [expr {max($yhi, $p1)}]]
@@ -646,24 +753,41 @@ namespace eval flsl {
     variable row_roles {lower {PD_D PU_D H_I F_I} upper {PD_I PU_I H_D F_D}}
 
     proc layout_double {cell plan map networks devices} {
-        variable shapes
-        variable labels
         variable width
         variable height $template::double_height
-        variable row_roles
         set rows [plan_value $plan rows]
         foreach key [dict keys $rows] {
             if {$key ni {lower upper}} {error "$cell: unknown row $key"}
         }
+        foreach key {lower upper} {
+            if {![dict exists $rows $key]} {error "$cell: the plan has no $key row"}
+        }
         set crossings [plan_value $plan crossings]
-        set places [crossing_places $cell $crossings]
+        if {[lsearch -exact [concat {*}[dict values $crossings]] after] >= 0} {
+            lassign [place_crossings $cell $rows $crossings $map $networks $devices] places rows
+        } else {
+            set places [crossing_places $cell $crossings]
+        }
+        set problems [draw_double $cell $rows $map $networks $devices $places]
+        if {[llength $problems]} {
+            error "$cell: layout plan breaks rules:\n[join $problems \n]"
+        }
+        return $width
+    }
 
+    # Draws both rows, the rails and the crossings, and returns the rule
+    # problems of the whole cell.
+    proc draw_double {cell rows map networks devices places} {
+        variable shapes
+        variable labels
+        variable width
+        variable height
+        variable row_roles
         set contacts [dict create]
         dict for {net place} $places {dict set contacts $net [dict get $place contact]}
         set rights {}
         set drawn {}
         foreach key {lower upper} {
-            if {![dict exists $rows $key]} {error "$cell: the plan has no $key row"}
             set shapes {}
             set labels {}
             lappend rights [row $cell [rename_plan [dict get $rows $key] $map] $networks $devices \
@@ -694,11 +818,183 @@ namespace eval flsl {
         dict for {net place} $places {
             draw_crossing $net $place $height
         }
-        set problems [concat [check] [check_access] [check_ties $width $gaps]]
-        if {[llength $problems]} {
-            error "$cell: layout plan breaks rules:\n[join $problems \n]"
+        return [concat [check] [check_access] [check_ties $width $gaps]]
+    }
+
+    # AUTOMATIC CROSSING PLACES
+    # A crossing given as {side after {A B}} lies between groups A and A + 1 of
+    # the lower row and between groups B and B + 1 of the upper row (-1 for the
+    # row's start). Crossings with the same groups share one tie gap, one on
+    # each side of it. Gaps are taken left to right, each as far left as the
+    # groups before it allow, and the groups after it move right until the
+    # rule check finds nothing between a crossing and its neighbours, for 40
+    # rounds at most.
+    variable placed_crossings {}
+
+    proc place_crossings {cell rows crossings map networks devices} {
+        variable placed_crossings
+        variable row_roles
+        set key [list $cell $rows $crossings [lmap name {W_NL L_NL W_PL L_PL W_NH L_NH W_PF L_PF} {set ::sizing::$name}] \
+            $template::tie_gap_half $template::crossing_offset $template::crossing_width]
+        if {[dict exists $placed_crossings $key]} {return [dict get $placed_crossings $key]}
+
+        # zones in the order given
+        foreach net {N_HD N_LD N_HI N_LI} {
+            if {![dict exists $crossings $net]} {error "$cell: no crossing for $net"}
         }
-        return $width
+        set zones [dict create]
+        dict for {net spec} $crossings {
+            if {$net ni {N_HD N_LD N_HI N_LI}} {error "$cell: $net is not a cross-row net"}
+            lassign $spec side word after
+            if {[llength $spec] != 3 || $side ni {left right} || $word ne "after" || [llength $after] != 2
+                    || ![string is integer -strict [lindex $after 0]] || ![string is integer -strict [lindex $after 1]]
+                    || [lindex $after 0] < -1 || [lindex $after 1] < -1} {
+                error "$cell: crossing of $net must read {left|right after {lower_group upper_group}}, not \"$spec\""
+            }
+            if {[dict exists $zones $after $side]} {
+                error "$cell: two crossings on the $side of the gap after groups $after"
+            }
+            dict set zones $after $side $net
+        }
+
+        set plans [dict create]
+        foreach row {lower upper} {
+            dict set plans $row [rename_plan [dict get $rows $row] $map]
+        }
+        set ks [dict create]
+        set margins [dict create]
+        dict for {after sides} $zones {
+            dict set ks $after 2
+            foreach row {lower upper} {
+                dict set margins $after $row {-0.5 -0.5}
+            }
+        }
+        set pitch $template::site_width
+        for {set round 0} {$round < 40} {incr round} {
+            # gaps and group shifts from the present margins
+            set placed [dict create]
+            foreach row {lower upper} {
+                dict set placed $row [place_row $cell [dict get $plans $row] $networks $devices [dict get $row_roles $row]]
+            }
+            set previous -100
+            dict for {after sides} $zones {
+                set k [expr {max([dict get $ks $after], 2, $previous + 2)}]
+                foreach row {lower upper} index $after {
+                    if {$index < 0} continue
+                    set left [lindex [dict get [lindex [dict get $placed $row] $index] abs] end]
+                    set need [expr {$left + [lindex [dict get $margins $after $row] 0]}]
+                    set k [expr {max($k, int(ceil(($need - $template::tap_cont_x0) / $pitch - 1e-6)))}]
+                }
+                dict set ks $after $k
+                set xc [expr {$template::tap_cont_x0 + $k * $pitch}]
+                foreach row {lower upper} index $after {
+                    set groups [dict get $placed $row]
+                    if {$index + 1 >= [llength $groups]} continue
+                    set first [lindex [dict get [lindex $groups [expr {$index + 1}]] abs] 0]
+                    set need [expr {$xc + [lindex [dict get $margins $after $row] 1] - $first}]
+                    if {$need > 1e-6} {
+                        set plan [dict get $plans $row]
+                        set extra [plan_value $plan gaps]
+                        set group [expr {$index + 1}]
+                        set old [expr {[dict exists $extra $group] ? [dict get $extra $group] : 0.0}]
+                        dict set extra $group [on_grid [expr {$old + $need + 0.0025}]]
+                        dict set plans $row gaps $extra
+                        dict set placed $row [place_row $cell [dict get $plans $row] $networks $devices [dict get $row_roles $row]]
+                    }
+                }
+                set previous $k
+            }
+
+            # crossings as placed, and what the rule check finds next to them
+            set spec [dict create]
+            dict for {after sides} $zones {
+                dict for {side net} $sides {dict set spec $net [list [dict get $ks $after] $side]}
+            }
+            set places [crossing_places $cell $spec]
+            set named [dict create]
+            foreach row {lower upper} {
+                dict set named $row [dict get $rows $row]
+                if {[dict exists [dict get $plans $row] gaps]} {
+                    dict set named $row gaps [dict get $plans $row gaps]
+                }
+            }
+            set problems [draw_double $cell $named $map $networks $devices $places]
+            set moved 0
+            set stepped {}
+            set pushes [dict create]
+            foreach problem $problems {
+                set found [crossing_problem $problem $places]
+                if {$found eq ""} continue
+                lassign $found net row centre line push
+                set after [zone_of $zones $net]
+                set index [lindex $after [expr {$row eq "lower" ? 0 : 1}]]
+                set groups [dict get $placed $row]
+                set left_end [expr {$index < 0 ? -1e9 : [lindex [dict get [lindex $groups $index] abs] end] + 0.3}]
+                set right_start [expr {$index + 1 >= [llength $groups] ? 1e9 : [lindex [dict get [lindex $groups [expr {$index + 1}]] abs] 0] - 0.3}]
+                # a shape of the group after the crossing moves with that group
+                set side [expr {$centre >= $right_start ? "right" : $centre <= $left_end ? "left" : $centre < $line ? "left" : "right"}]
+                if {$side eq "left"} {
+                    if {$after ni $stepped} {
+                        dict set ks $after [expr {[dict get $ks $after] + 1}]
+                        lappend stepped $after
+                    }
+                } else {
+                    set old [expr {[dict exists $pushes $after $row] ? [dict get $pushes $after $row] : 0.0}]
+                    dict set pushes $after $row [expr {max($old, $push, 0.005)}]
+                }
+                set moved 1
+            }
+            dict for {after byrow} $pushes {
+                if {$after in $stepped} continue
+                dict for {row push} $byrow {
+                    set margin [dict get $margins $after $row]
+                    lset margin 1 [expr {[lindex $margin 1] + $push}]
+                    dict set margins $after $row $margin
+                }
+            }
+            set result [list $places $named]
+            if {!$moved} {
+                dict set placed_crossings $key $result
+                return $result
+            }
+        }
+        # the rule check of the last places tells what is left
+        return $result
+    }
+
+    proc zone_of {zones net} {
+        dict for {after sides} $zones {
+            if {$net in [dict values $sides]} {return $after}
+        }
+        error "no zone holds $net"
+    }
+
+    # Net, row, centre of the other shape, crossing line and the push that
+    # would clear the other shape to the right, for a problem between a
+    # crossing and a shape of another net, or "" for any other problem. Poly and poly
+    # contacts of a cross-row net belong only to its crossing, and so does its
+    # Metal1 within a pad's reach of the crossing contact.
+    proc crossing_problem {problem places} {
+        if {![regexp {^(M1|GatPoly|poly|pc) [^:]*: (.*)$} $problem -> kind rest]} {return ""}
+        set parts [split [string map {" | " "\x01"} $rest] "\x01"]
+        if {[llength $parts] != 2} {return ""}
+        lassign $parts a b
+        foreach {mine other} [list $a $b $b $a] {
+            lassign $mine layer x0 y0 x1 y1 net
+            if {![dict exists $places $net]} continue
+            set contact [dict get $places $net contact]
+            set line [dict get $places $net line]
+            if {$layer eq "metal1" && ($x1 < $contact - 0.131 || $x0 > $contact + 0.131)} continue
+            if {$layer ni {metal1 poly pc}} continue
+            lassign $other olayer ox0 oy0 ox1 oy1
+            # the tie under the middle rail is cut for the crossing, not moved
+            if {$olayer in {psd nsd}} {return ""}
+            set row [expr {($oy0 + $oy1) / 2.0 < $::template::row_height ? "lower" : "upper"}]
+            set limit [expr {$layer eq "pc" ? [template::rule Cnt.e] : $kind eq "M1" ? [template::rule M1.b] : [template::rule Gat.b]}]
+            if {$kind in {poly pc} && $layer eq "poly"} {set limit [template::rule Gat.d]}
+            return [list $net $row [expr {($ox0 + $ox1) / 2.0}] $line [expr {$x1 + $limit - $ox0}]]
+        }
+        return ""
     }
 
     proc mirror {shape height} {

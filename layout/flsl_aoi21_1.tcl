@@ -25,7 +25,6 @@ flsl::build flsl_aoi21_1 {
                 A2 {{bottom {0 0} {1 2}} {gap {1 2} {2 0}}}
             }
             pads {A1 {1 1} A2 {0 0} B1 {1 0}}
-            gaps {0 1.39 1 1.82}
         }
         upper {
             groups {
@@ -45,13 +44,12 @@ flsl::build flsl_aoi21_1 {
                 B1_N {{top {0 0} {1 2}} {gap {1 2} {2 0}}}
             }
             pads {A1_N {2 1} A2_N {2 2} B1_N {1 2}}
-            gaps {0 0.8 2 0.93}
         }
     }
     crossings {
-        N_HD {2 left}
-        N_LD {10 left}
-        N_LI {10 right}
-        N_HI {18 right}
+        N_HD {left after {-1 -1}}
+        N_LD {left after {0 1}}
+        N_LI {right after {0 1}}
+        N_HI {right after {2 2}}
     }
 }

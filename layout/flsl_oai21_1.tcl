@@ -21,7 +21,6 @@ flsl::build flsl_oai21_1 {
                 B1 {{top {0 0} {1 2}} {gap {1 2} {2 0}}}
             }
             pads {A1 {2 1} A2 {2 2} B1 {1 2}}
-            gaps {0 0.8 2 0.93}
         }
         upper {
             groups {
@@ -45,13 +44,12 @@ flsl::build flsl_oai21_1 {
                 A2_N {{bottom {0 0} {1 2}} {gap {1 2} {2 0}}}
             }
             pads {A1_N {1 1} A2_N {0 0} B1_N {1 0}}
-            gaps {0 1.39 1 1.82}
         }
     }
     crossings {
-        N_HI {2 left}
-        N_LI {10 left}
-        N_LD {10 right}
-        N_HD {18 right}
+        N_HI {left after {-1 -1}}
+        N_LI {left after {1 0}}
+        N_LD {right after {1 0}}
+        N_HD {right after {2 2}}
     }
 }

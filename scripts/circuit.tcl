@@ -1,5 +1,9 @@
-# Sizing must land in ::sizing even when this file is sourced from a proc
+# Sizing and the template must land in ::sizing and ::template even when this
+# file is sourced from a proc
 uplevel #0 [list source [file join [file dirname [file dirname [file normalize [info script]]]] cells sizing.tcl]]
+if {[info commands ::template::rule] eq ""} {
+    uplevel #0 [list source [file join [file dirname [file dirname [file normalize [info script]]]] tech template.tcl]]
+}
 
 namespace eval circuit {
 
@@ -334,17 +338,50 @@ namespace eval circuit {
             set width [dict get $sizes [dict get $width_of $group]]
             set length [dict get $sizes [dict get $length_of $group]]
             set counter 0
-            foreach device [Expand $tree $upper $lower $role counter] {
-                lassign $device gate drain source
-                set name X${role}_$gate
-                if {[dict exists $seen $name]} {
-                    error "[dict get $circuit name]: device name $name repeats, gate $gate appears twice in network $role"
+            set stack [Expand $tree $upper $lower $role counter]
+            set finger 0
+            foreach piece [fingers $width] {
+                # every finger after the first is a whole copy of the network
+                # with its own inner nodes
+                set suffix [expr {$finger == 0 ? "" : "_f[expr {$finger + 1}]"}]
+                foreach device $stack {
+                    lassign $device gate drain source
+                    set name X${role}_$gate$suffix
+                    if {[dict exists $seen $name]} {
+                        error "[dict get $circuit name]: device name $name repeats, gate $gate appears twice in network $role"
+                    }
+                    dict set seen $name 1
+                    set nodes {}
+                    foreach node [list $drain $source] {
+                        if {[regexp "^${role}_\\d+\$" $node]} {append node $suffix}
+                        lappend nodes $node
+                    }
+                    lassign $nodes drain source
+                    lappend result [dict create name $name drain $drain gate $gate source $source \
+                        bulk [dict get $bulk_of $type] model [dict get $model_of $type] \
+                        w $piece l $length finger $finger]
                 }
-                dict set seen $name 1
-                lappend result [dict create name $name drain $drain gate $gate source $source \
-                    bulk [dict get $bulk_of $type] model [dict get $model_of $type] \
-                    w $width l $length]
+                incr finger
             }
+        }
+        return $result
+    }
+
+    # Finger widths of a device: as few fingers as keep each within the
+    # template's finger width, split on the 5 nm grid, wider ones first.
+    proc fingers {width} {
+        set limit $::template::finger_width
+        set count [expr {max(1, int(ceil($width / $limit - 1e-9)))}]
+        set units [expr {int(round($width / 0.005))}]
+        if {abs($units * 0.005 - $width) > 1e-9} {
+            error "width $width um is off the 0.005 um grid"
+        }
+        set base [expr {$units / $count}]
+        set extra [expr {$units % $count}]
+        set result {}
+        for {set k 0} {$k < $count} {incr k} {
+            set piece [expr {($base + ($k < $extra ? 1 : 0)) * 0.005}]
+            lappend result [expr {double([format %.3f $piece])}]
         }
         return $result
     }

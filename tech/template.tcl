@@ -39,6 +39,11 @@ namespace eval template {
     variable tap_cont_x0   0.24          ;# contact centres at tap_cont_x0 + k * site_width
     variable cont_size     0.16
 
+    # FINGERS
+    # The link levels clear the end caps of gates up to this width in either
+    # band, so a wider device is drawn as parallel stacks of narrower fingers.
+    variable finger_width  0.30
+
     # DEVICE REGIONS
     variable nmos_gate_y   {0.48 1.44}
     variable nmos_activ_y  {0.36 1.44}

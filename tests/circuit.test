@@ -209,11 +209,11 @@ test circuit-4.5 {oai21 has 24 devices and one inner node in each network} -body
 } -result {24 {F_D_1 F_I_1 H_D_1 H_I_1 PD_D_1 PD_I_1 PU_D_1 PU_I_1}}
 
 test circuit-4.6 {widths and lengths by role from sizing} -body {
-    set sizes {W_NL 0.1 W_PL 0.2 W_NH 0.3 W_PF 0.4 L_NL 0.5 L_PL 0.6 L_NH 0.7 L_PF 0.8}
+    set sizes {W_NL 0.1 W_PL 0.2 W_NH 0.3 W_PF 0.25 L_NL 0.5 L_PL 0.6 L_NH 0.7 L_PF 0.8}
     lmap device [circuit::devices [circuit::read [file join $root cells flsl_inv_1.tcl]] $sizes] {
         list [dict get $device w] [dict get $device l]
     }
-} -result {{0.1 0.5} {0.2 0.6} {0.3 0.7} {0.4 0.8} {0.1 0.5} {0.2 0.6} {0.3 0.7} {0.4 0.8}}
+} -result {{0.1 0.5} {0.2 0.6} {0.3 0.7} {0.25 0.8} {0.1 0.5} {0.2 0.6} {0.3 0.7} {0.25 0.8}}
 
 test circuit-4.7 {default widths come from the sizing namespace} -body {
     set device [lindex [circuit::devices [circuit::read [file join $root cells flsl_inv_1.tcl]]] 2]
@@ -250,6 +250,34 @@ test circuit-4.11 {zero sizing value} -setup {
 } -cleanup {
     set ::sizing::W_NH $saved
 } -returnCodes error -result {sizing: W_NH = "0" is not a positive width}
+
+# FINGERS
+test circuit-4.14 {a device as wide as a finger stays one finger} -body {
+    list [circuit::fingers 0.15] [circuit::fingers $::template::finger_width]
+} -result {0.15 0.3}
+
+test circuit-4.15 {one grid step past the finger width splits into two, the wider first} -body {
+    circuit::fingers [expr {$::template::finger_width + 0.005}]
+} -result {0.155 0.15}
+
+test circuit-4.16 {fingers split on the 5 nm grid} -body {
+    list [circuit::fingers 0.65] [circuit::fingers 2.4]
+} -result {{0.22 0.215 0.215} {0.3 0.3 0.3 0.3 0.3 0.3 0.3 0.3}}
+
+test circuit-4.17 {a width off the 5 nm grid} -body {
+    circuit::fingers 0.3001
+} -returnCodes error -result {width 0.3001 um is off the 0.005 um grid}
+
+test circuit-4.18 {every finger of a series network is a whole stack with its own inner node} -body {
+    set sizes {W_NL 0.15 W_PL 0.15 W_NH 0.6 W_PF 0.3 L_NL 0.13 L_PL 0.13 L_NH 0.13 L_PF 0.13}
+    set stacks {}
+    foreach device [circuit::devices [circuit::read [file join $root cells flsl_nand2_1.tcl]] $sizes] {
+        if {[string match XH_I_* [dict get $device name]]} {
+            lappend stacks [list [dict get $device name] [dict get $device drain] [dict get $device source] [dict get $device w] [dict get $device finger]]
+        }
+    }
+    set stacks
+} -result {{XH_I_A VDD H_I_1 0.3 0} {XH_I_B H_I_1 N_HI 0.3 0} {XH_I_A_f2 VDD H_I_1_f2 0.3 1} {XH_I_B_f2 H_I_1_f2 N_HI 0.3 1}}
 
 test circuit-4.12 {missing length} -setup {
     set saved $::sizing::L_NH

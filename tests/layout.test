@@ -242,6 +242,8 @@ test layout-4.2 {poly column to Activ at Gat.d and 0.005 um closer} -body {
 # column, and a header 0.005 um wider raises that column by the same amount.
 test layout-4.3 {B_N link to A_N header column at Gat.b and 0.005 um closer} -setup {
     set saved $sizing::W_NH
+    set finger $template::finger_width
+    set template::finger_width 0.305
 } -body {
     set plan [layout_test::plan_of flsl_nand2_1]
     flsl::layout flsl_nand2_1 $plan
@@ -267,6 +269,7 @@ test layout-4.3 {B_N link to A_N header column at Gat.b and 0.005 um closer} -se
     list [layout_test::round $nearest] [layout_test::round $link] [layout_test::heads $past]
 } -cleanup {
     set sizing::W_NH $saved
+    set template::finger_width $finger
 } -result {0.180 0.180 {{GatPoly A_N/B_N 0.175}}}
 
 # PLAN CHECK ON DRAWN SHAPES
@@ -492,34 +495,63 @@ test layout-7.12 {cell without a circuit file} -body {
 } -returnCodes error -result "[file join $root cells flsl_unknown_1.tcl]: no such circuit file"
 
 # The N band ends at 1.44 um and starts at 1.055 um, so 0.385 um is the widest
-# header it holds.
+# header it holds. A finger is never wider than the template's finger width,
+# so these tests raise that width to the header's.
 test layout-7.13 {widest header the N band holds} -setup {
     set saved $sizing::W_NH
+    set finger $template::finger_width
 } -body {
     set sizing::W_NH 0.385
+    set template::finger_width 0.385
     set result [catch {flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]} message]
     list $result [string match "*N band*" $message]
 } -cleanup {
     set sizing::W_NH $saved
+    set template::finger_width $finger
 } -result {0 0}
 
 test layout-7.14 {header 0.005 um wider than the N band holds} -setup {
     set saved $sizing::W_NH
+    set finger $template::finger_width
 } -body {
     set sizing::W_NH 0.39
+    set template::finger_width 0.39
     flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]
 } -cleanup {
     set sizing::W_NH $saved
+    set template::finger_width $finger
 } -returnCodes error -result {flsl_inv_1: H_D is 0.39 um wide, the N band ends at 1.44 um}
 
 test layout-7.15 {header of 0.40 um} -setup {
     set saved $sizing::W_NH
+    set finger $template::finger_width
 } -body {
     set sizing::W_NH 0.40
+    set template::finger_width 0.40
     flsl::layout flsl_nand2_1 [layout_test::plan_of flsl_nand2_1]
 } -cleanup {
     set sizing::W_NH $saved
-} -returnCodes error -result {flsl_nand2_1: H_D is 0.40 um wide, the N band ends at 1.44 um}
+    set template::finger_width $finger
+} -returnCodes error -result {flsl_nand2_1: H_D is 0.4 um wide, the N band ends at 1.44 um}
+
+test layout-7.16 {functional devices of 1.2 um are drawn as four fingers each, as the netlist lists them} -setup {
+    set saved [list $sizing::W_NL $sizing::W_PL]
+} -body {
+    set sizing::W_NL 1.2
+    set sizing::W_PL 1.2
+    flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]
+    set drawn [dict create]
+    foreach shape [concat [layout_test::shapes_of nmos] [layout_test::shapes_of pmos]] {
+        dict incr drawn [lindex $shape 0]/[lindex $shape 5]
+    }
+    set listed [dict create]
+    foreach device [circuit::devices [layout_test::circuit_of flsl_inv_1]] {
+        dict incr listed [expr {[dict get $device model] eq "sg13_lv_nmos" ? "nmos" : "pmos"}]/[dict get $device gate]
+    }
+    list [lsort -stride 2 [dict get $drawn]] [expr {[lsort -stride 2 $drawn] eq [lsort -stride 2 $listed]}] [flsl::check]
+} -cleanup {
+    lassign $saved sizing::W_NL sizing::W_PL
+} -result {{nmos/A 5 nmos/A_N 5 pmos/A 5 pmos/A_N 5} 1 {}}
 
 # PLAN COMPLETENESS
 test layout-8.1 {plan without the F_I network} -body {
@@ -806,9 +838,10 @@ test layout-10.2 {a header of L = 0.20 um is drawn 0.20 um long with end caps as
 } -result {{0.130 0.130 0.200 0.200} 2 {}}
 
 # Every cell must lay out at the corners of the sizing grid (widths 0.15 to
-# 2.4 um, lengths 0.13 to 1.0 um). The generator draws one finger a device
-# and its plans hold fixed offsets, so these corners are refused today.
-test layout-10.3 {every plan at the least sizes} -constraints knownMiss -body {
+# 2.4 um, lengths 0.13 to 1.0 um). The generator draws one finger a device,
+# so the wide corners are refused today, and the flsl_nor2_1 plan loses a
+# pin bar's clearance at long headers.
+test layout-10.3 {every plan at the least sizes} -body {
     layout_test::at_sizes {W_NL 0.15 W_PL 0.15 W_NH 0.15 W_PF 0.15 L_NL 0.13 L_PL 0.13 L_NH 0.13 L_PF 0.13}
 } -result {}
 
@@ -827,6 +860,49 @@ test layout-10.6 {every plan at L_NH = 1.0 um with the present widths} -constrai
 test layout-10.7 {every plan at L_NH = 0.15 um, one grid step above the least length} -body {
     layout_test::at_sizes {L_NH 0.15}
 } -result {}
+
+test layout-10.8 {every plan at L_NH = 0.5 um} -constraints knownMiss -body {
+    layout_test::at_sizes {L_NH 0.5}
+} -result {}
+
+test layout-10.9 {the double-height plans at every length of 0.2 um and 1.0 um} -body {
+    set refused {}
+    foreach length {0.2 1.0} {
+        foreach name {L_NL L_PL L_NH L_PF} {
+            set found [layout_test::at_sizes [list $name $length]]
+            foreach {cell count} $found {
+                if {$cell in $layout_test::doubles} {lappend refused "$name $length $cell"}
+            }
+        }
+    }
+    set refused
+} -result {}
+
+# Crossing places found by the generator for the committed plans.
+test layout-10.10 {crossings of the committed double-height plans} -body {
+    lmap cell $layout_test::doubles {
+        flsl::layout $cell [layout_test::plan_of $cell]
+        layout_test::crossing_lines
+    }
+} -result {{{N_HD 1.005} {N_LD 4.845} {N_LI 5.235} {N_HI 9.075}} {{N_HI 1.005} {N_LI 4.845} {N_LD 5.235} {N_HD 9.075}}}
+
+test layout-10.11 {a crossing given with groups that are not a pair} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict set plan crossings N_LD {left after 0}
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: crossing of N_LD must read {left|right after {lower_group upper_group}}, not "left after 0"}
+
+test layout-10.12 {two crossings on one side of a gap} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict set plan crossings N_LI {left after {0 1}}
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -result {flsl_aoi21_1: two crossings on the left of the gap after groups 0 1}
+
+test layout-10.13 {a crossing before the first group is -1, not less} -body {
+    set plan [layout_test::plan_of flsl_aoi21_1]
+    dict set plan crossings N_HD {left after {-2 -1}}
+    flsl::layout flsl_aoi21_1 $plan
+} -returnCodes error -match glob -result {flsl_aoi21_1: crossing of N_HD must read *}
 
 # TOP AND BOTTOM TRACKS
 namespace eval layout_test {
