@@ -29,18 +29,19 @@ three crossing zones of the cross-row nets rather than by their devices: the low
 flsl_aoi21_1 leaves 2.3 um free between its functional group and its footer so that its middle
 crossings line up with those of the upper row.
 
-The kit cells use 0.74 um NMOS and 1.12 um PMOS. Our cells are drawn with the four widths of
-``cells/sizing.tcl``, all at L = 0.13 um.
+The kit cells use 0.74 um NMOS and 1.12 um PMOS. Our cells are drawn with the widths and lengths
+of ``cells/sizing.tcl``.
 
-=====  ==========  ===========================
-Width  Value (um)  Devices
-=====  ==========  ===========================
-W_NL   0.15        functional NMOS
-W_PL   0.15        functional PMOS
-W_NH   0.30        NMOS headers
-W_PF   0.30        PMOS footers
-=====  ==========  ===========================
+=====  ==========  ======  ==========  ===========================
+Width  Value (um)  Length  Value (um)  Devices
+=====  ==========  ======  ==========  ===========================
+W_NL   0.15        L_NL    0.13        functional NMOS
+W_PL   0.15        L_PL    0.13        functional PMOS
+W_NH   0.30        L_NH    0.13        NMOS headers
+W_PF   0.30        L_PF    0.13        PMOS footers
+=====  ==========  ======  ==========  ===========================
 
-The sizing study will change these widths, and every cell is then regenerated from its plan.
-The present flsl_nand2_1 plan is refused for W_NH above 0.30 um, so it must be redrawn before the
-headers grow (Row template and inner arrangement, section Limits of this version).
+The sizing study will change these sizes, and every cell is then regenerated from its plan. A
+device wider than 0.30 um is drawn as parallel fingers, and only the inverter has an arrangement
+for headers and footers drawn that way (Row template and inner arrangement, section Device
+sizes).

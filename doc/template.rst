@@ -4,7 +4,7 @@ Row template and inner arrangement
 Every GULLS cell uses the kit's site, rails, wells, implants and tie strips unchanged, so that it
 sits in the kit's CoreSite rows and abuts sg13g2_stdcell on either side. The Magic Tcl generator
 ``layout/flsl.tcl`` draws a cell from its plan in ``layout/CELL.tcl``. It takes every template
-number from ``tech/template.tcl`` and the four transistor widths from ``cells/sizing.tcl``.
+number from ``tech/template.tcl`` and the device widths and lengths from ``cells/sizing.tcl``.
 
 Row template
 ------------
@@ -154,15 +154,73 @@ poly contact), and poly over Activ outside a drawn gate. It refuses a plan that 
 these. The real check is the DRC of ``signoff run signoff/flsl.toml`` with the kit's deck, which
 found no violation in either cell. That run leaves out the antenna rules.
 
+Device sizes
+------------
+
+``cells/sizing.tcl`` gives a width and a channel length for each of the four device roles
+(W_NL and L_NL for functional NMOS, W_PL and L_PL for functional PMOS, W_NH and L_NH for headers,
+W_PF and L_PF for footers). The schematic generator writes them, and the layout generator draws
+each gate as long as its role's channel, with end caps as wide.
+
+No finger is wider than 0.30 um (``finger_width`` in ``tech/template.tcl``), because the link
+levels clear the end caps of gates up to that width in both bands. A wider device is split into
+as few fingers as keep each within it, on the 5 nm grid and wider ones first (0.65 um gives
+0.22, 0.215 and 0.215 um). Each finger is a whole copy of its network, so a series network
+becomes parallel stacks, each with its own inner node. The schematic lists the same stacks
+(``XH_I_A_f2`` with node ``H_I_1_f2``), so that LVS compares like with like. In the layout the
+copies follow each other in one strip, every other one reversed, and neighbouring copies share
+the contact between them. A group whose two networks have different finger counts keeps the
+shorter strip's last contact Gat.d from the next column of the other band.
+
+In a header drawn as fingers the VDD and N_H contacts alternate along the strip, and both leave
+upwards in a one-finger header, so one of them must join on the other side. A plan may hold a
+second arrangement under the key ``fingered``, used whenever the headers or the footers are
+drawn as more than one finger. In it the headers join VDD on the bottom track and a riser beside
+the group takes VDD to its rail, and the footers join VSS on the top track with a riser down to
+theirs (``risers``, group and side). The inverter's second arrangement puts each header left of
+its functional group and each footer right of it, so that all four local tracks stay beside
+their groups, and links A at the bottom and A_N at the top across the cell.
+
+==============================  ===================================================
+Size point                      Cells that lay out
+==============================  ===================================================
+widths 0.15 to 0.30 um and      all five, at every point tried
+lengths 0.13 to 1.0 um
+headers or footers over 0.30    flsl_inv_1 only
+um
+functional devices over 0.30    flsl_inv_1 only
+um
+==============================  ===================================================
+
+The first row rests on the tests in ``tests/layout.test`` (the least sizes, L_NH of 0.15, 0.5
+and 1.0 um, and each length at 0.2 and 1.0 um in the double-height cells) and on a draw of 40
+size points from a fixed seed over widths 0.15 to 0.30 um and all lengths, which every cell
+laid out. A draw of 300 points over the whole grid laid out the inverter every time. Neither
+draw is part of the test suite. ``signoff run`` with the drc and lvs checks passed on flsl_inv_1
+built alone at W_NH = W_PF = 1.2 um with L_NH = 1.0 um (20 devices, 45 sites) and at every width
+2.4 um and every length 1.0 um (64 devices, 149 sites), in a scratch copy of the repository.
+
+Where two pin bars come within M1.b of each other at some size, the one-row generator moves the
+group of the later bar's first pad to the right and lays the cell out again, for 20 rounds at
+most. No other problem is searched away.
+
+The other cells cannot finger their headers and footers in one row. Where two inputs gate
+interleaved fingers of one group, their links must leave the group on opposite sides, because a
+link on the inner level of one side crosses the other input's columns. A two-input cell has two
+inputs of each polarity, each gating three groups along the cell, so the true and the complement
+inputs would both need the level below the bands across the whole cell, and a three-input row has
+three inputs for two sides. Drawing every cell with two or more inputs double-height, with one
+polarity a row, would leave one input a side in two-input cells. A three-input row would need
+each finger as a group of its own, with the nested links between neighbouring groups. Neither is
+built.
+
 Limits of this version
 ----------------------
 
-- The N band holds widths up to 0.385 um, where its Activ reaches 1.44 (NW.d). The generator
-  refuses a wider N band device. Devices are drawn as one finger at L = 0.13 um.
-- With the other widths at their present values, the flsl_nand2_1 plan is refused above
-  W_NH = 0.30 um and above W_PF = 0.39 um, where a gate column's end cap comes within Gat.b of
-  another input's link or pad. Either plan is refused for a P band device wider than 0.66 um,
-  whose Activ comes within Gat.d of the pin pads.
+- The N band holds a finger up to 0.385 um, where its Activ reaches 1.44 (NW.d); the generator
+  refuses a wider one if the finger width is raised.
+- The committed flsl_nand2_1 and flsl_nor2_1 plans, and the rows of the double-height cells,
+  have no arrangement for headers or footers drawn as fingers (section Device sizes).
 - In the group arrangement a cell with three or more inputs does not fit. Each rail needs a loop
   on the bottom track for its header and on the top track for its footer, so the true and
   complement groups alternate along the cell, and three inputs with a column in three groups
@@ -195,6 +253,13 @@ Each cross-row net has one crossing, a vertical GatPoly line 0.13 um wide with a
 and contact at each end on the top-track level of its row (2.415 to 2.715 and its mirror image).
 The crossings pass through gaps in the middle NWell tie.
 
+The plan names, for each crossing, its side of the gap and the groups it lies after in the lower
+and the upper row (``{left after {0 1}}``, with -1 for a row's start). Crossings after the same
+groups share a gap. The generator takes the gaps left to right, each at the first tie contact
+that the groups before it allow in both rows, and moves the groups after it right until the rule
+check finds no problem between a crossing and its neighbours, so the places follow the device
+sizes. A plan may also fix a crossing as ``{contact_index side}``.
+
 =====================  =========================================  =========================
 Item                   Value (um)                                 Rule
 =====================  =========================================  =========================
@@ -203,7 +268,8 @@ gap                    one tie contact left out, at xc = 0.24 +
                        to xc + 0.33
 crossing lines         centred at xc - 0.195 and xc + 0.195, so   Gat.d
                        that each edge lies 0.07 inside the cut
-pads of one gap        on the outer side of each line, 0.26 apart  Gat.b
+pads of one gap        on the outer side of each line, 0.26 um    Gat.b
+                       apart
 tie pieces             each keeps a whole contact (Cnt.c) and     Cnt.c, Act.d
                        0.122 um2 of Activ
 first and last gap     k = 2 and k = sites - 3, because a gap at  Act.d
@@ -214,8 +280,8 @@ first and last gap     k = 2 and k = sites - 3, because a gap at  Act.d
 A net whose contacts in a row lie on the top track (a pull-up's N_H node, a header's source, and
 in a double-height row also a footer's N_L node) reaches its crossing along that track. The one
 net of each row that lies on the bottom track (N_LD below, N_LI above) rises to its crossing on a
-Metal1 riser between two groups. The plan gives each crossing's gap and side, and the order of
-the crossings along the cell must be the same in both rows, which fixes the order of the groups.
+Metal1 riser between two groups. The order of the crossings along the cell must be the same in
+both rows, which fixes the order of the groups.
 
 ========  =============================================  ==============================================
 Cell      lower row, left to right                       upper row, left to right
@@ -233,9 +299,9 @@ or under Act.d, or whose gap is not between the second and the last-but-second c
 mirror the rails, NWell, pSD bands and ties about each row line. gdscheck also checks each middle
 gap's cut and crossing places and fails any Metal2 or Via1 shape in a cell.
 
-Both cells are 21 sites wide. Three crossing zones (one crossing at the left end, two in one gap
-near the middle and one at the right end) take most of the width that the groups leave free, so
-the cells are wider than their groups alone would need.
+At the present sizes both cells are 21 sites wide. Three crossing zones (one crossing at the left
+end, two in one gap near the middle and one at the right end) take most of the width that the
+groups leave free, so the cells are wider than their groups alone would need.
 
 Views written by Magic
 ----------------------

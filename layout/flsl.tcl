@@ -326,6 +326,16 @@ namespace eval flsl {
         for {set i 1} {$i < $count} {incr i} {
             set step 0.0
             foreach s $strips {
+                if {$i == [llength [dict get $s items]]} {
+                    # a strip with fewer fingers has ended; the next column of
+                    # the other band keeps Gat.d from its last contact's Activ
+                    foreach other $strips {
+                        set next [lindex [dict get $other items] $i]
+                        if {[lindex $next 0] eq "g"} {
+                            set step [expr {max($step, 0.15 + [template::rule Gat.d] + [dict get $other l] / 2.0)}]
+                        }
+                    }
+                }
                 if {$i >= [llength [dict get $s items]]} continue
                 set a [lindex [dict get $s items] [expr {$i - 1}]]
                 set b [lindex [dict get $s items] $i]
@@ -376,16 +386,56 @@ namespace eval flsl {
         if {[dict exists $plan rows]} {
             return [layout_double $cell $plan $map $networks $devices]
         }
+        if {[dict exists $plan fingered] && [fingered_ends]} {
+            set plan [dict merge [dict remove $plan fingered] [dict get $plan fingered]]
+        }
         set plan [rename_plan $plan $map]
-        set right [row $cell $plan $networks $devices [dict keys $networks] {}]
-        set sites [expr {int(ceil(($right - 1e-6) / $template::site_width))}]
-        set width [on_grid [expr {$sites * $template::site_width}]]
-        rails $width {VSS VDD}
-        set problems [concat [check] [check_access]]
+
+        # Two pin bars that meet move the group of the right one's first pad
+        # away, 20 rounds at most; any other problem ends the search.
+        for {set round 0} {$round < 20} {incr round} {
+            set shapes {}
+            set labels {}
+            set right [row $cell $plan $networks $devices [dict keys $networks] {}]
+            set sites [expr {int(ceil(($right - 1e-6) / $template::site_width))}]
+            set width [on_grid [expr {$sites * $template::site_width}]]
+            rails $width {VSS VDD}
+            set problems [concat [check] [check_access]]
+            set group [bar_group $problems $plan]
+            if {$group eq ""} break
+            set extra [plan_value $plan gaps]
+            set old [expr {[dict exists $extra [lindex $group 0]] ? [dict get $extra [lindex $group 0]] : 0.0}]
+            dict set extra [lindex $group 0] [on_grid [expr {$old + [lindex $group 1] + 0.0025}]]
+            dict set plan gaps $extra
+        }
         if {[llength $problems]} {
             error "$cell: layout plan breaks rules:\n[join $problems \n]"
         }
         return $width
+    }
+
+    # Group to move and by how much when the only problems are pin bars that
+    # come within M1.b of each other, or "".
+    proc bar_group {problems plan} {
+        if {[llength $problems] == 0} {return ""}
+        lassign [dict get [levels] pin_track] b0 b1
+        set pads [plan_value $plan pads]
+        set found ""
+        foreach problem $problems {
+            if {![regexp {^M1 [^:]*: (.*)$} $problem -> rest]} {return ""}
+            set parts [split [string map {" | " "\x01"} $rest] "\x01"]
+            lassign $parts a b
+            foreach shape [list $a $b] {
+                lassign $shape layer x0 y0 x1 y1 net
+                if {abs($y0 - $b0) > 1e-6 || abs($y1 - $b1) > 1e-6 || ![dict exists $pads $net]} {return ""}
+            }
+            if {$found ne ""} continue
+            set later [expr {[lindex $a 1] > [lindex $b 1] ? $a : $b}]
+            set earlier [expr {$later eq $a ? $b : $a}]
+            set first [tcl::mathfunc::min {*}[lmap pad [pad_list [dict get $pads [lindex $later 5]]] {lindex $pad 0}]]
+            set found [list $first [expr {[template::rule M1.b] - ([lindex $later 1] - [lindex $earlier 3])}]]
+        }
+        return $found
     }
 
     # Groups of one row with their slot positions, left to right.
@@ -421,6 +471,7 @@ namespace eval flsl {
                 }
                 dict set group xs $xs
             }
+            set riser [riser_of $cell $group $index [plan_value $plan risers]]
             if {$index > 0} {
                 set previous [lindex $placed end]
                 set shared 0
@@ -429,6 +480,12 @@ namespace eval flsl {
                 }
                 set space [expr {$shared ? 0.51 : 0.39}]
                 set x [expr {[lindex [dict get $previous abs] end] + $space}]
+                if {[dict get $previous riser] eq "right"} {
+                    set x [expr {max($x, [dict get $previous riser_x] + $::flsl::riser_space)}]
+                }
+            }
+            if {$riser eq "left"} {
+                set x [expr {$x + $::flsl::riser_space}]
             }
             if {[dict exists $extra $index]} {
                 set x [expr {$x + [dict get $extra $index]}]
@@ -438,10 +495,40 @@ namespace eval flsl {
                 lappend abs [on_grid [expr {$x + $rel}]]
             }
             dict set group abs $abs
+            dict set group riser $riser
+            if {$riser eq "left"} {
+                dict set group riser_x [on_grid [expr {[lindex $abs 0] - $::flsl::riser_space}]]
+            } elseif {$riser eq "right"} {
+                dict set group riser_x [on_grid [expr {[lindex $abs end] + $::flsl::riser_space}]]
+            }
             lappend placed $group
             incr index
         }
         return $placed
+    }
+
+    # RISERS
+    # In a header drawn as fingers the VDD and N_H contacts alternate, so the
+    # plan joins VDD on the bottom track and a riser beside the group takes it
+    # to its rail. A footer's VSS joins on the top track in the same way. The
+    # plan's risers key gives the group and the side. A plan may hold a
+    # second arrangement (fingered) for cells whose headers or footers are
+    # drawn as more than one finger.
+    variable riser_space 0.44
+
+    proc riser_of {cell group index risers} {
+        if {![dict exists $risers $index]} {return ""}
+        set side [dict get $risers $index]
+        set roles [dict get $group roles]
+        if {[llength $roles] != 1 || ![string match {[HF]_*} [lindex $roles 0]]} {
+            error "$cell: group $index takes a riser but holds no header or footer alone"
+        }
+        if {$side ni {left right}} {error "$cell: the riser of group $index must be left or right, not $side"}
+        return $side
+    }
+
+    proc fingered_ends {} {
+        expr {[llength [circuit::fingers $::sizing::W_NH]] > 1 || [llength [circuit::fingers $::sizing::W_PF]] > 1}
     }
 
     # ROW
@@ -458,6 +545,9 @@ namespace eval flsl {
 
         set placed [place_row $cell $plan $networks $devices $roles]
         set right [expr {[lindex [dict get [lindex $placed end] abs] end] + 0.26}]
+        if {[dict get [lindex $placed end] riser] eq "right"} {
+            set right [expr {max($right, [dict get [lindex $placed end] riser_x] + 0.26)}]
+        }
         variable placed_groups $placed
 
         set nb [dict get $lv n_base]
@@ -524,8 +614,10 @@ namespace eval flsl {
                             set targets [dict get $targets_of $key]
                         }
                         set half [expr {$key in $wide ? 0.105 : 0.08}]
+                        # a supply that rises beside its group keeps a track of that group
+                        set tag [expr {[dict get $group riser] ne "" && $name in {VDD VSS} ? $gindex : ""}]
                         foreach target $targets {
-                            lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half]
+                            lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half $tag]
                         }
                     } elseif {$kind eq "g"} {
                         set gw [lindex $gate_widths $i]
@@ -552,7 +644,7 @@ namespace eval flsl {
         # metal stems, tracks and output wires
         set tracks [dict create]
         foreach stem $stems {
-            lassign $stem net target xi band c0 c1 half
+            lassign $stem net target xi band c0 c1 half tag
             set pin_stem [expr {$half > 0.08}]
             switch -- $target {
                 top    {set y0 $c0; set y1 [lindex [dict get $lv top_track] 1]}
@@ -580,9 +672,24 @@ namespace eval flsl {
             }
             add metal1 [expr {$xi - $half}] $y0 [expr {$xi + $half}] $y1 $net
             if {$target ni {vdd vss}} {
-                dict lappend tracks [list $target $net] $xi
+                dict lappend tracks [concat [list $target $net] $tag] $xi
             }
         }
+        set gindex 0
+        foreach group $placed {
+            if {[dict get $group riser] ne ""} {
+                set xr [dict get $group riser_x]
+                if {[string match H_* [lindex [dict get $group roles] 0]]} {
+                    add metal1 [expr {$xr - 0.08}] [lindex [dict get $lv bottom_track] 0] [expr {$xr + 0.08}] $template::row_height VDD
+                    dict lappend tracks [list bottom VDD $gindex] $xr
+                } else {
+                    add metal1 [expr {$xr - 0.08}] 0 [expr {$xr + 0.08}] [lindex [dict get $lv top_track] 1] VSS
+                    dict lappend tracks [list top VSS $gindex] $xr
+                }
+            }
+            incr gindex
+        }
+
         # a crossing's pad joins its net's top track, reached from the bottom
         # track by a riser where the net runs there only
         dict for {net xc} $crossings {

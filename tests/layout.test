@@ -838,9 +838,9 @@ test layout-10.2 {a header of L = 0.20 um is drawn 0.20 um long with end caps as
 } -result {{0.130 0.130 0.200 0.200} 2 {}}
 
 # Every cell must lay out at the corners of the sizing grid (widths 0.15 to
-# 2.4 um, lengths 0.13 to 1.0 um). The generator draws one finger a device,
-# so the wide corners are refused today, and the flsl_nor2_1 plan loses a
-# pin bar's clearance at long headers.
+# 2.4 um, lengths 0.13 to 1.0 um). Only the inverter's plan has an
+# arrangement for headers and footers drawn as fingers, so the wide corners
+# are refused for the other cells today.
 test layout-10.3 {every plan at the least sizes} -body {
     layout_test::at_sizes {W_NL 0.15 W_PL 0.15 W_NH 0.15 W_PF 0.15 L_NL 0.13 L_PL 0.13 L_NH 0.13 L_PF 0.13}
 } -result {}
@@ -853,7 +853,7 @@ test layout-10.5 {every plan at W_NH = W_PF = 1.2 um and L_NH = 1.0 um} -constra
     layout_test::at_sizes {W_NH 1.2 W_PF 1.2 L_NH 1.0}
 } -result {}
 
-test layout-10.6 {every plan at L_NH = 1.0 um with the present widths} -constraints knownMiss -body {
+test layout-10.6 {every plan at L_NH = 1.0 um with the present widths} -body {
     layout_test::at_sizes {L_NH 1.0}
 } -result {}
 
@@ -861,7 +861,80 @@ test layout-10.7 {every plan at L_NH = 0.15 um, one grid step above the least le
     layout_test::at_sizes {L_NH 0.15}
 } -result {}
 
-test layout-10.8 {every plan at L_NH = 0.5 um} -constraints knownMiss -body {
+test layout-10.14 {the inverter at the corners of the sizing grid} -body {
+    set refused {}
+    foreach point {
+        {W_NL 0.15 W_PL 0.15 W_NH 0.15 W_PF 0.15 L_NL 0.13 L_PL 0.13 L_NH 0.13 L_PF 0.13}
+        {W_NH 2.4 W_PF 2.4 L_NH 1.0}
+        {W_NH 1.2 W_PF 1.2 L_NH 1.0}
+        {W_NL 2.4 W_PL 2.4 W_NH 2.4 W_PF 2.4 L_NL 1.0 L_PL 1.0 L_NH 1.0 L_PF 1.0}
+        {W_NL 2.4 W_PL 0.15 W_NH 0.15 W_PF 2.4 L_NL 0.13 L_PL 1.0 L_NH 1.0 L_PF 0.13}
+    } {
+        foreach {cell count} [layout_test::at_sizes $point] {
+            if {$cell eq "flsl_inv_1"} {lappend refused $point}
+        }
+    }
+    set refused
+} -result {}
+
+test layout-10.15 {headers one grid step past the finger width take the fingered arrangement} -setup {
+    set saved $sizing::W_NH
+} -body {
+    set widths {}
+    foreach width [list $template::finger_width [expr {$template::finger_width + 0.005}]] {
+        set sizing::W_NH $width
+        lappend widths [layout_test::round [flsl::layout flsl_inv_1 [layout_test::plan_of flsl_inv_1]]] \
+            [llength [layout_test::shapes_of nmos A_N]]
+    }
+    set widths
+} -cleanup {
+    set sizing::W_NH $saved
+} -result {6.240 2 9.600 3}
+
+test layout-10.18 {pin bars that meet at a long header move the later group} -setup {
+    set saved $sizing::L_NH
+} -body {
+    set sizing::L_NH 0.65
+    set plan [layout_test::plan_of flsl_nor2_1]
+    set width [flsl::layout flsl_nor2_1 $plan]
+    set bars {}
+    foreach label $flsl::labels {
+        lassign $label net x0 y0 x1 y1
+        if {$net in {A_N B_N}} {lappend bars [list $x0 $x1]}
+    }
+    set bars [lsort -real -index 0 $bars]
+    list [expr {[lindex $bars 1 0] - [lindex $bars 0 1] >= [template::rule M1.b] - 1e-9}] [flsl::check]
+} -cleanup {
+    set sizing::L_NH $saved
+} -result {1 {}}
+
+test layout-10.19 {a problem other than two pin bars is not searched away} -body {
+    flsl::bar_group {{GatPoly A/B 0.100: poly 0 0 1 1 A | poly 1.1 0 2 1 B}} {pads {A {0 0} B {1 0}}}
+} -result {}
+
+test layout-10.20 {two pin bars 0.14 um apart move the right one's group by 0.04 um} -body {
+    lassign [flsl::bar_group {{M1 B/A 0.140 < 0.18: metal1 7.005 2.835 9.945 3.045 B | metal1 6.095 2.835 6.865 3.045 A}} {pads {A {1 0} B {{3 1} {4 1}}}}] group push
+    list $group [format %.3f $push]
+} -result {3 0.040}
+
+test layout-10.21 {the same bars given in the other order} -body {
+    lassign [flsl::bar_group {{M1 A/B 0.140 < 0.18: metal1 6.095 2.835 6.865 3.045 A | metal1 7.005 2.835 9.945 3.045 B}} {pads {A {1 0} B {{3 1} {4 1}}}}] group push
+    list $group [format %.3f $push]
+} -result {3 0.040}
+
+test layout-10.16 {a riser on a group that holds a functional network} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan risers {0 left}
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: group 0 takes a riser but holds no header or footer alone}
+
+test layout-10.17 {a riser on a side that does not exist} -body {
+    set plan [layout_test::plan_of flsl_inv_1]
+    dict set plan risers {1 up}
+    flsl::layout flsl_inv_1 $plan
+} -returnCodes error -result {flsl_inv_1: the riser of group 1 must be left or right, not up}
+
+test layout-10.8 {every plan at L_NH = 0.5 um} -body {
     layout_test::at_sizes {L_NH 0.5}
 } -result {}
 

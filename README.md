@@ -40,7 +40,7 @@ bash .ci/run                     # the CI run
 | `tech/template.tcl` | row template numbers (site, rails, routing grid, wells, implants, device regions) |
 | `cells/CELL.tcl` | circuit of each cell, networks as series and parallel lists |
 | `cells/CELL.spice` | schematic, generated from the circuit file by `scripts/schematic.tcl` |
-| `cells/sizing.tcl` | the four transistor widths W_NL, W_PL, W_NH and W_PF |
+| `cells/sizing.tcl` | width and channel length of each device role (functional NMOS and PMOS, headers, footers) |
 | `layout/` | Magic Tcl layout generators |
 | `lef/` | LEF written from the layout |
 | `verilog/` | cell models |
