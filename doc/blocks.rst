@@ -64,7 +64,7 @@ celltest core holds 14 CoreSite rows and 7 FLSLDoubleSite rows.
 Where a Metal4 strap crosses a middle VDD rail, pdngen places a Via1 array on a Metal2 pad
 without regard to the cell's OBS (Design review, finding 15). The crossings are in GatPoly and
 the cells hold no Metal2, so the pad has nothing to short. Only routed LVS would find such a
-short, and only where a cell sits under a strap. Two instances are therefore placed by hand
+short, and only where a cell sits under a strap. Two instances are therefore given fixed places
 through ``fixed_placements`` in ``blocks/celltest/config.tcl``, both mirrored (MY) on R0 double
 rows. x_aoi1 is placed so that the VDD strap at x = 20.28 um covers two of its crossings. y_oai1
 lies across the VSS strap at x = 30.28 um, between its crossings at 29.235 and 33.075 um, so none

@@ -134,8 +134,7 @@ A plan names the leaves of the pull-down tree in their order, and the circuit fi
 input sits at each leaf, so the generator draws the same geometry whatever inputs a circuit file
 puts there. A plan may also give a network's gate order explicitly (``order``, with ``start`` for
 the node it begins at). The generator then walks the network's devices from the circuit file in
-that order and leaves the node between two series gates without a contact. ``spread`` adds space
-before a device inside a group, where a pin pad must keep M1.b from a neighbouring stem.
+that order and leaves the node between two series gates without a contact.
 
 We drew neither of the arrangements considered earlier.
 

@@ -191,6 +191,11 @@ namespace eval flsl {
     proc fingered {network items widths} {
         set ends [list [dict get $network upper] [dict get $network lower]]
         set count [llength $items]
+        # copies share their end contacts, which must therefore be the
+        # network's own terminals
+        if {[llength $widths] > 1 && ([lindex $items 0 1] ni $ends || [lindex $items end 1] ni $ends)} {
+            error "[dict get $network role]: a strip that ends on an inner node cannot be drawn as fingers"
+        }
         set result {}
         set origins {}
         set gate_widths {}
@@ -361,8 +366,7 @@ namespace eval flsl {
     # targets of a contact other than its net's default), wide (contacts whose
     # stem is a 0.21 um pin stem), links (input -> levels, each for all columns or
     # for listed {group column} pairs) and pads (input -> {group column} pairs that
-    # get a poly contact under the input's Metal1 pin), spread (group ->
-    # {item extra ...}: more space before an item of a group).
+    # get a poly contact under the input's Metal1 pin).
     proc layout {cell plan} {
         variable shapes
         variable labels
@@ -456,21 +460,10 @@ namespace eval flsl {
             if {$role ni $drawn} {error "$cell: the plan leaves out $role"}
         }
         set extra [plan_value $plan gaps]
-        set spread [plan_value $plan spread]
         set x 0.26
         set placed {}
         set index 0
         foreach group $groups {
-            if {[dict exists $spread $index]} {
-                set xs [dict get $group xs]
-                foreach {item more} [dict get $spread $index] {
-                    if {$item < 1 || $item >= [llength $xs]} {error "$cell: group $index has no item $item to spread"}
-                    for {set i $item} {$i < [llength $xs]} {incr i} {
-                        lset xs $i [expr {[lindex $xs $i] + $more}]
-                    }
-                }
-                dict set group xs $xs
-            }
             set riser [riser_of $cell $group $index [plan_value $plan risers]]
             if {$index > 0} {
                 set previous [lindex $placed end]
@@ -548,7 +541,6 @@ namespace eval flsl {
         if {[dict get [lindex $placed end] riser] eq "right"} {
             set right [expr {max($right, [dict get [lindex $placed end] riser_x] + 0.26)}]
         }
-        variable placed_groups $placed
 
         set nb [dict get $lv n_base]
         set pb [dict get $lv p_base]
@@ -597,7 +589,6 @@ namespace eval flsl {
                 }
                 set i 0
                 set column 0
-                set gates_seen 0
                 foreach item $items {
                     set xi [lindex $abs $i]
                     lassign $item kind name
@@ -630,7 +621,6 @@ namespace eval flsl {
                         }
                         dict lappend columns $name [list $xi [expr {$base - [template::rule Gat.c]}] \
                             [expr {$base + $gw + [template::rule Gat.c]}] $gindex $column]
-                        set base_gates [dict get $s base]
                         dict set column_origin [list $gindex $column] [base_column $items $origins $i]
                         incr column
                     }

@@ -922,6 +922,19 @@ test layout-10.21 {the same bars given in the other order} -body {
     list $group [format %.3f $push]
 } -result {3 0.040}
 
+test layout-10.22 {fingers share the end contacts of a strip that ends on terminals} -body {
+    set strip [flsl::fingered {role H_D upper VDD lower N_HD} {{c VDD} {g A} {u H_D_1} {g B} {c N_HD}} {0.3 0.25 0.2}]
+    list [dict get $strip items] [dict get $strip origins] [dict get $strip widths]
+} -result {{{c VDD} {g A} {u H_D_1} {g B} {c N_HD} {g B} {u H_D_1_f2} {g A} {c VDD} {g A} {u H_D_1_f3} {g B} {c N_HD}} {0 1 2 3 4 3 2 1 0 1 2 3 4} {{} 0.3 {} 0.3 {} 0.25 {} 0.25 {} 0.2 {} 0.2 {}}}
+
+test layout-10.23 {a strip that ends on an inner node drawn as fingers} -body {
+    flsl::fingered {role H_D upper VDD lower N_HD} {{c N_HD} {g C} {c H_D_1} {g A} {c VDD} {g B} {c H_D_1}} {0.3 0.3}
+} -returnCodes error -result {H_D: a strip that ends on an inner node cannot be drawn as fingers}
+
+test layout-10.24 {the same strip as one finger} -body {
+    dict get [flsl::fingered {role H_D upper VDD lower N_HD} {{c N_HD} {g C} {c H_D_1} {g A} {c VDD} {g B} {c H_D_1}} {0.3}] items
+} -result {{c N_HD} {g C} {c H_D_1} {g A} {c VDD} {g B} {c H_D_1}}
+
 test layout-10.16 {a riser on a group that holds a functional network} -body {
     set plan [layout_test::plan_of flsl_inv_1]
     dict set plan risers {0 left}
