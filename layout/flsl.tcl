@@ -967,6 +967,7 @@ namespace eval flsl {
             }
         }
         set pitch $template::site_width
+        set seen {}
         for {set round 0} {$round < 40} {incr round} {
             # gaps and group shifts from the present margins
             set placed [dict create]
@@ -1054,6 +1055,10 @@ namespace eval flsl {
                 dict set placed_crossings $key $result
                 return $result
             }
+            # a round that ends where an earlier one did will not get further
+            set state [list $ks $margins]
+            if {$state in $seen} break
+            lappend seen $state
         }
         # the rule check of the last places tells what is left
         return $result

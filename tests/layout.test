@@ -792,14 +792,15 @@ namespace eval layout_test {
 
     # Problems of every cell's committed plan at one size point, empty when
     # every plan lays out. The sizing namespace is restored afterwards.
-    proc at_sizes {values} {
+    proc at_sizes {values {cells {}}} {
         variable sizes
+        if {$cells eq ""} {set cells [concat $::layout_test::cells $::layout_test::doubles]}
         set saved {}
         foreach name $sizes {lappend saved $name [set ::sizing::$name]}
         set result {}
         try {
             dict for {name value} $values {set ::sizing::$name $value}
-            foreach cell [concat $::layout_test::cells $::layout_test::doubles] {
+            foreach cell $cells {
                 if {[catch {flsl::layout $cell [plan_of $cell]} message]} {
                     lappend result $cell [llength [split $message \n]]
                 }
@@ -870,9 +871,7 @@ test layout-10.14 {the inverter at the corners of the sizing grid} -body {
         {W_NL 2.4 W_PL 2.4 W_NH 2.4 W_PF 2.4 L_NL 1.0 L_PL 1.0 L_NH 1.0 L_PF 1.0}
         {W_NL 2.4 W_PL 0.15 W_NH 0.15 W_PF 2.4 L_NL 0.13 L_PL 1.0 L_NH 1.0 L_PF 0.13}
     } {
-        foreach {cell count} [layout_test::at_sizes $point] {
-            if {$cell eq "flsl_inv_1"} {lappend refused $point}
-        }
+        if {[layout_test::at_sizes $point flsl_inv_1] ne ""} {lappend refused $point}
     }
     set refused
 } -result {}
@@ -955,9 +954,8 @@ test layout-10.9 {the double-height plans at every length of 0.2 um and 1.0 um} 
     set refused {}
     foreach length {0.2 1.0} {
         foreach name {L_NL L_PL L_NH L_PF} {
-            set found [layout_test::at_sizes [list $name $length]]
-            foreach {cell count} $found {
-                if {$cell in $layout_test::doubles} {lappend refused "$name $length $cell"}
+            foreach {cell count} [layout_test::at_sizes [list $name $length] $layout_test::doubles] {
+                lappend refused "$name $length $cell"
             }
         }
     }
