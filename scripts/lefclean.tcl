@@ -32,7 +32,9 @@ if {[info exists argv0] && [file tail $argv0] eq "lefclean.tcl"} {
         puts stderr "$in: no MACRO"
         exit 1
     }
+    regexp {MACRO\s+(\S+)} $text -> cell
     set handle [open $out w]
+    puts $handle "# Generated from layout/$cell.tcl by Magic and scripts/lefclean.tcl, do not edit."
     puts -nonewline $handle [clean $text]
     close $handle
 }
