@@ -159,7 +159,9 @@ Device sizes
 ``cells/sizing.tcl`` gives a width and a channel length for each of the four device roles
 (W_NL and L_NL for functional NMOS, W_PL and L_PL for functional PMOS, W_NH and L_NH for headers,
 W_PF and L_PF for footers). The schematic generator writes them, and the layout generator draws
-each gate as long as its role's channel, with end caps as wide.
+each gate and its end caps as long as its role's channel. Beyond a gate its poly column keeps
+that width, and between the N and the P gate of one column it takes the longer one's, so that a
+link never meets an end cap in a GatPoly notch (Gat.b) and no channel grows.
 
 No finger is wider than 0.30 um (``finger_width`` in ``tech/template.tcl``), because the link
 levels clear the end caps of gates up to that width in both bands. A wider device is split into
@@ -195,7 +197,9 @@ The first row rests on the tests in ``tests/layout.test`` (the least sizes, L_NH
 and 1.0 um, and each length at 0.2 and 1.0 um in the double-height cells) and on a draw of 40
 size points from a fixed seed over widths 0.15 to 0.30 um and all lengths, which every cell
 laid out. A draw of 300 points over the whole grid laid out the inverter every time. Neither
-draw is part of the test suite. ``signoff run`` with the drc and lvs checks passed on flsl_inv_1
+draw is part of the test suite. ``signoff run`` with the drc, lvs and abutment checks passed on
+all five cells, with the present widths, at three sets of lengths (L_NL, L_PL, L_NH, L_PF):
+0.13, 1.0, 0.13, 0.13 um; 0.15, 0.13, 0.5, 0.2 um; and 1.0, 0.5, 1.0, 1.0 um. The drc and lvs checks passed on flsl_inv_1
 built alone at W_NH = W_PF = 1.2 um with L_NH = 1.0 um (20 devices, 45 sites) and at every width
 2.4 um and every length 1.0 um (64 devices, 149 sites), in a scratch copy of the repository.
 

@@ -614,13 +614,10 @@ namespace eval flsl {
                         set gw [lindex $gate_widths $i]
                         set half [expr {[dict get $s l] / 2.0}]
                         add $fet [expr {$xi - $half}] $base [expr {$xi + $half}] [expr {$base + $gw}] $name
-                        if {$half > 0.065 + 1e-9} {
-                            # end caps of a long gate as wide as its channel
-                            set cap [template::rule Gat.c]
-                            add poly [expr {$xi - $half}] [expr {$base - $cap}] [expr {$xi + $half}] [expr {$base + $gw + $cap}] $name
-                        }
-                        dict lappend columns $name [list $xi [expr {$base - [template::rule Gat.c]}] \
-                            [expr {$base + $gw + [template::rule Gat.c]}] $gindex $column]
+                        set cap0 [expr {$base - [template::rule Gat.c]}]
+                        set cap1 [expr {$base + $gw + [template::rule Gat.c]}]
+                        set activ_top [expr {$base + max($gw, 0.30)}]
+                        dict lappend columns $name [list $xi $cap0 $cap1 $gindex $column [list [list $half $cap0 $cap1 $activ_top]]]
                         dict set column_origin [list $gindex $column] [base_column $items $origins $i]
                         incr column
                     }
@@ -728,9 +725,11 @@ namespace eval flsl {
             set entries [expr {[dict exists $links $input] ? [dict get $links $input] : {}}]
             set padded [expr {[dict exists $pads $input] ? [pad_list [dict get $pads $input]] : {}}]
             set extents [dict create]
+            set halves [dict create]
             foreach col $cols {
-                lassign $col xi ylo yhi gi ci
+                lassign $col xi ylo yhi gi ci gates
                 dict set extents [list $gi $ci] [list $xi $ylo $yhi]
+                dict set halves [list $gi $ci] $gates
             }
             set k 0
             foreach entry $entries {
@@ -765,7 +764,10 @@ namespace eval flsl {
             }
             dict for {m extent} $extents {
                 lassign $extent xi ylo yhi
-                add poly [expr {$xi - 0.065}] $ylo [expr {$xi + 0.065}] $yhi $input
+                foreach piece [column_pieces $ylo $yhi [dict get $halves $m]] {
+                    lassign $piece half y0 y1
+                    add poly [expr {$xi - $half}] $y0 [expr {$xi + $half}] $y1 $input
+                }
             }
             if {[llength $bar] == 0} {error "$cell: input $input has no pin pad"}
             dict set cores $input [list [tcl::mathfunc::min {*}$bar] [tcl::mathfunc::max {*}$bar]]
@@ -1282,16 +1284,56 @@ namespace eval flsl {
         }
     }
 
+    # Pieces {half y0 y1} of a gate column, from gates {half cap0 cap1
+    # activ_top}. Each gate and its end caps keep the gate's length, so that
+    # no channel grows. The column beyond a gate is as wide as that gate, and
+    # between two gates as wide as the longer one, so that a link never meets
+    # an end cap in a GatPoly notch.
+    proc column_pieces {ylo yhi gates} {
+        set gates [lsort -real -index 1 $gates]
+        set pieces [list [list [lindex $gates 0 0] $ylo [lindex $gates 0 1]]]
+        set previous {}
+        foreach gate $gates {
+            lassign $gate half y0 y1
+            if {$previous ne ""} {
+                lassign $previous before - top activ
+                if {$half > $before} {
+                    # the wider part keeps Gat.d above the lower band's contact pads
+                    set step [expr {max($top, $activ + [template::rule Gat.d])}]
+                    lappend pieces [list $before $top $step] [list $half $step $y0]
+                } else {
+                    lappend pieces [list $before $top $y0]
+                }
+            }
+            lappend pieces [list $half $y0 $y1]
+            set previous $gate
+        }
+        lappend pieces [list [lindex $previous 0] [lindex $previous 2] $yhi]
+
+        # pieces of one width merge, and empty ones drop
+        set merged {}
+        foreach piece $pieces {
+            lassign $piece half y0 y1
+            if {$y1 <= $y0 + 1e-9} continue
+            if {[llength $merged] && abs([lindex $merged end 0] - $half) < 1e-9} {
+                lset merged end 2 $y1
+            } else {
+                lappend merged $piece
+            }
+        }
+        return $merged
+    }
+
     proc merge_columns {columns} {
         set result [dict create]
         dict for {input cols} $columns {
             set merged [dict create]
             foreach col $cols {
-                lassign $col xi ylo yhi gi ci
+                lassign $col xi ylo yhi gi ci gates
                 set key [list $gi $ci]
                 if {[dict exists $merged $key]} {
-                    lassign [dict get $merged $key] x0 a b
-                    dict set merged $key [list $xi [expr {min($a, $ylo)}] [expr {max($b, $yhi)}] $gi $ci]
+                    lassign [dict get $merged $key] x0 a b - - before
+                    dict set merged $key [list $xi [expr {min($a, $ylo)}] [expr {max($b, $yhi)}] $gi $ci [concat $before $gates]]
                 } else {
                     dict set merged $key $col
                 }

@@ -934,6 +934,22 @@ test layout-10.24 {the same strip as one finger} -body {
     dict get [flsl::fingered {role H_D upper VDD lower N_HD} {{c N_HD} {g C} {c H_D_1} {g A} {c VDD} {g B} {c H_D_1}} {0.3}] items
 } -result {{c N_HD} {g C} {c H_D_1} {g A} {c VDD} {g B} {c H_D_1}}
 
+test layout-10.25 {a column of gates of one length is one piece} -body {
+    flsl::column_pieces 0.22 3.56 {{0.065 0.875 1.385 1.355} {0.065 1.895 2.405 2.375}}
+} -result {{0.065 0.22 3.56}}
+
+test layout-10.26 {a long N gate widens the column below it and up to the P gate} -body {
+    flsl::column_pieces 0.22 3.56 {{0.25 0.875 1.385 1.355} {0.065 1.895 2.405 2.375}}
+} -result {{0.25 0.22 1.895} {0.065 1.895 3.56}}
+
+test layout-10.27 {the same gates given in the other order} -body {
+    flsl::column_pieces 0.22 3.56 {{0.065 1.895 2.405 2.375} {0.25 0.875 1.385 1.355}}
+} -result {{0.25 0.22 1.895} {0.065 1.895 3.56}}
+
+test layout-10.28 {a long P gate widens the gap Gat.d above the N contact pads and the column above it} -body {
+    flsl::column_pieces 0.22 3.56 {{0.065 0.875 1.385 1.355} {0.5 1.895 2.405 2.375}}
+} -result {{0.065 0.22 1.425} {0.5 1.425 3.56}}
+
 test layout-10.16 {a riser on a group that holds a functional network} -body {
     set plan [layout_test::plan_of flsl_inv_1]
     dict set plan risers {0 left}
