@@ -934,7 +934,7 @@ namespace eval flsl {
         variable placed_crossings
         variable row_roles
         set key [list $cell $rows $crossings [lmap name {W_NL L_NL W_PL L_PL W_NH L_NH W_PF L_PF} {set ::sizing::$name}] \
-            $template::tie_gap_half $template::crossing_offset $template::crossing_width]
+            $template::tie_gap_half $template::crossing_offset $template::crossing_width $template::finger_width]
         if {[dict exists $placed_crossings $key]} {return [dict get $placed_crossings $key]}
 
         # zones in the order given
