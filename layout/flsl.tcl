@@ -21,6 +21,7 @@ namespace eval flsl {
         set wide [template::rule M1.e]
         dict set r rail_half $rail
         dict set r bottom_track [list [expr {$rail + $wide}] [expr {$rail + $wide + 0.16}]]
+        dict set r under_track {0.78 0.94}
         dict set r n_base 1.055
         dict set r p_base 2.075
         dict set r gap_wire {1.575 1.785}
@@ -429,11 +430,22 @@ namespace eval flsl {
             if {![regexp {^M1 [^:]*: (.*)$} $problem -> rest]} {return ""}
             set parts [split [string map {" | " "\x01"} $rest] "\x01"]
             lassign $parts a b
+            set bars 0
             foreach shape [list $a $b] {
                 lassign $shape layer x0 y0 x1 y1 net
-                if {abs($y0 - $b0) > 1e-6 || abs($y1 - $b1) > 1e-6 || ![dict exists $pads $net]} {return ""}
+                if {abs($y0 - $b0) < 1e-6 && abs($y1 - $b1) < 1e-6 && [dict exists $pads $net]} {incr bars}
             }
+            if {$bars == 0} {return ""}
+            set other_net [expr {$bars == 1}]
             if {$found ne ""} continue
+            if {$other_net} {
+                # a bar that meets another net's Metal1 on its track moves its group
+                # right in 0.05 um steps
+                set bar [expr {[dict exists $pads [lindex $a 5]] && abs([lindex $a 2] - $b0) < 1e-6 ? $a : $b}]
+                set first [tcl::mathfunc::min {*}[lmap pad [pad_list [dict get $pads [lindex $bar 5]]] {lindex $pad 0}]]
+                set found [list $first 0.05]
+                continue
+            }
             set later [expr {[lindex $a 1] > [lindex $b 1] ? $a : $b}]
             set earlier [expr {$later eq $a ? $b : $a}]
             set first [tcl::mathfunc::min {*}[lmap pad [pad_list [dict get $pads [lindex $later 5]]] {lindex $pad 0}]]
@@ -464,7 +476,7 @@ namespace eval flsl {
         set placed {}
         set index 0
         foreach group $groups {
-            set riser [riser_of $cell $group $index [plan_value $plan risers]]
+            lassign [riser_of $cell $group $index [plan_value $plan risers]] riser riser_track
             if {$index > 0} {
                 set previous [lindex $placed end]
                 set shared 0
@@ -489,6 +501,7 @@ namespace eval flsl {
             }
             dict set group abs $abs
             dict set group riser $riser
+            dict set group riser_track $riser_track
             if {$riser eq "left"} {
                 dict set group riser_x [on_grid [expr {[lindex $abs 0] - $::flsl::riser_space}]]
             } elseif {$riser eq "right"} {
@@ -510,18 +523,27 @@ namespace eval flsl {
     variable riser_space 0.44
 
     proc riser_of {cell group index risers} {
-        if {![dict exists $risers $index]} {return ""}
-        set side [dict get $risers $index]
+        if {![dict exists $risers $index]} {return {"" ""}}
+        lassign [dict get $risers $index] side track
         set roles [dict get $group roles]
         if {[llength $roles] != 1 || ![string match {[HF]_*} [lindex $roles 0]]} {
             error "$cell: group $index takes a riser but holds no header or footer alone"
         }
         if {$side ni {left right}} {error "$cell: the riser of group $index must be left or right, not $side"}
-        return $side
+        set header [string match H_* [lindex $roles 0]]
+        set allowed [expr {$header ? {bottom under} : {top}}]
+        if {$track eq ""} {set track [lindex $allowed 0]}
+        if {$track ni $allowed} {
+            error "$cell: the riser of group $index starts on the [join $allowed { or }] track, not $track"
+        }
+        return [list $side $track]
     }
 
     proc fingered_ends {} {
-        expr {[llength [circuit::fingers $::sizing::W_NH]] > 1 || [llength [circuit::fingers $::sizing::W_PF]] > 1}
+        foreach name {W_NL W_PL W_NH W_PF} {
+            if {[llength [circuit::fingers [set ::sizing::$name]]] > 1} {return 1}
+        }
+        return 0
     }
 
     # ROW
@@ -636,6 +658,10 @@ namespace eval flsl {
             switch -- $target {
                 top    {set y0 $c0; set y1 [lindex [dict get $lv top_track] 1]}
                 bottom {set y0 [lindex [dict get $lv bottom_track] 0]; set y1 $c1}
+                under {
+                    if {$band ne "n"} {error "$cell: only an N band contact reaches the under track"}
+                    set y0 [lindex [dict get $lv under_track] 0]; set y1 $c1
+                }
                 vdd    {set y0 $c0; set y1 $template::row_height}
                 vss    {set y0 0.0; set y1 $c1}
                 gap - gap_low - gap_high {
@@ -666,9 +692,10 @@ namespace eval flsl {
         foreach group $placed {
             if {[dict get $group riser] ne ""} {
                 set xr [dict get $group riser_x]
+                set track [dict get $group riser_track]
                 if {[string match H_* [lindex [dict get $group roles] 0]]} {
-                    add metal1 [expr {$xr - 0.08}] [lindex [dict get $lv bottom_track] 0] [expr {$xr + 0.08}] $template::row_height VDD
-                    dict lappend tracks [list bottom VDD $gindex] $xr
+                    add metal1 [expr {$xr - 0.08}] [lindex [dict get $lv ${track}_track] 0] [expr {$xr + 0.08}] $template::row_height VDD
+                    dict lappend tracks [list $track VDD $gindex] $xr
                 } else {
                     add metal1 [expr {$xr - 0.08}] 0 [expr {$xr + 0.08}] [lindex [dict get $lv top_track] 1] VSS
                     dict lappend tracks [list top VSS $gindex] $xr
@@ -691,6 +718,36 @@ namespace eval flsl {
             }
             add metal1 [expr {$xc - 0.13}] $t0 [expr {$xc + 0.13}] $t1 $net
         }
+        # a top-track net that passes a footer whose VSS rises on the top
+        # track runs on the pin track over that footer
+        lassign [dict get $lv top_track] t0 t1
+        lassign [dict get $lv pin_track] b0 b1
+        dict for {net gi} [plan_value $plan jogs] {
+            if {[llength $gi] != 1 || ![string is integer -strict $gi] || $gi < 0 || $gi >= [llength $placed]} {
+                error "$cell: the jog of $net must name one group, not \"$gi\""
+            }
+            if {![dict exists $tracks [list top VSS $gi]]} {
+                error "$cell: group $gi has no VSS on the top track for $net to pass over"
+            }
+            if {![dict exists $tracks [list top $net]]} {error "$cell: $net has no top track to leave"}
+            set own [dict get $tracks [list top VSS $gi]]
+            set reach [expr {0.08 + [template::rule M1.b] + 0.08}]
+            set jl [on_grid [expr {[tcl::mathfunc::min {*}$own] - $reach}]]
+            set jr [on_grid [expr {[tcl::mathfunc::max {*}$own] + $reach}]]
+            set xs [dict get $tracks [list top $net]]
+            set before [lmap x $xs {expr {$x < $jl ? $x : [continue]}}]
+            set after [lmap x $xs {expr {$x > $jr ? $x : [continue]}}]
+            if {[llength $before] + [llength $after] != [llength $xs] || ![llength $before] || ![llength $after]} {
+                error "$cell: $net does not pass over group $gi on the top track"
+            }
+            dict set tracks [list top $net] [concat $before $jl]
+            dict set tracks [list top $net jog] [concat $jr $after]
+            foreach x [list $jl $jr] {
+                add metal1 [expr {$x - 0.08}] $t0 [expr {$x + 0.08}] $b1 $net
+            }
+            add metal1 [expr {$jl - 0.08}] $b0 [expr {$jr + 0.08}] $b1 $net
+        }
+
         # tracks first, so that the wires sized for pin access see them
         set wires {}
         dict for {key xs} $tracks {

@@ -23,4 +23,25 @@ flsl::build flsl_nor2_1 {
     }
     pads {B {0 1} A {4 0} A_N {2 0} B_N {{2 1} {3 1}}}
     gaps {2 0.42}
+    fingered {
+        groups {
+            {{PD_D mid_upper} PU_D}
+            {{H_D flip}}
+            {F_D}
+            {PD_I PU_I}
+            {F_I}
+            {H_I}
+        }
+        targets {
+            {1 n 4} under
+            {2 p 2} top
+            {4 p 4} top
+            {5 n 0} bottom
+            {5 n 4} bottom
+        }
+        risers {1 {right under} 2 right 4 right 5 right}
+        jogs {N_HI 4}
+        links {A top B bottom A_N high B_N low}
+        pads {B {0 1} A {5 0} A_N {2 0} B_N {3 1}}
+    }
 }
