@@ -5,7 +5,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON   ?= $(or $(PYTHON_EXE),python3)
 BUILD    := build
 
-LAYOUT_DEPS := layout/flsl.tcl tech/template.tcl cells/sizing.tcl scripts/circuit.tcl scripts/psd_bands.py scripts/lefclean.tcl
+LAYOUT_DEPS := layout/flsl.tcl layout/route.tcl tech/template.tcl cells/sizing.tcl scripts/circuit.tcl scripts/psd_bands.py scripts/lefclean.tcl
 
 .PHONY: all schematics layout update-lef test clean
 .DELETE_ON_ERROR:

@@ -2,6 +2,7 @@ set flsl_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $flsl_root tech template.tcl]
 source [file join $flsl_root cells sizing.tcl]
 source [file join $flsl_root scripts circuit.tcl]
+source [file join $flsl_root layout route.tcl]
 
 namespace eval flsl {
     variable shapes {}
@@ -388,11 +389,11 @@ namespace eval flsl {
             dict lappend devices $role $d
         }
         set map [leaf_map $circuit $plan]
-        if {[dict exists $plan rows]} {
-            return [layout_double $cell $plan $map $networks $devices]
-        }
         if {[dict exists $plan fingered] && [fingered_ends]} {
             set plan [dict merge [dict remove $plan fingered] [dict get $plan fingered]]
+        }
+        if {[dict exists $plan rows]} {
+            return [layout_double $cell $plan $map $networks $devices]
         }
         set plan [rename_plan $plan $map]
 
@@ -773,9 +774,15 @@ namespace eval flsl {
         set pads [plan_value $plan pads]
         set cores [dict create]
         foreach key {links pads} {
+            if {[plan_value $plan $key] eq "auto"} continue
             foreach input [dict keys [plan_value $plan $key]] {
                 if {![dict exists $columns $input]} {error "$cell: $key name $input, which gates nothing in the cell"}
             }
+        }
+        set auto [expr {$links eq "auto"}]
+        if {$auto} {
+            set routed [route_row $cell $columns $pads $column_origin $lv $options]
+            set links {}
         }
         dict for {input cols} $columns {
             set joined [dict create]
@@ -787,6 +794,24 @@ namespace eval flsl {
                 lassign $col xi ylo yhi gi ci gates
                 dict set extents [list $gi $ci] [list $xi $ylo $yhi]
                 dict set halves [list $gi $ci] $gates
+            }
+            if {$auto} {
+                # links as routed, each joining the columns it spans
+                set found [dict get $routed $input]
+                set k 0
+                foreach link [dict get $found links] {
+                    lassign $link level x0 x1
+                    lassign [dict get $lv link_$level] l0 l1
+                    add poly [expr {$x0 - 0.065}] $l0 [expr {$x1 + 0.065}] $l1 $input
+                    dict for {m extent} $extents {
+                        lassign $extent xi ylo yhi
+                        if {$xi < $x0 - 1e-6 || $xi > $x1 + 1e-6} continue
+                        dict set extents $m [list $xi [expr {min($ylo, $l0)}] [expr {max($yhi, $l1)}]]
+                        dict lappend joined $m link$k
+                    }
+                    incr k
+                }
+                set padded [list [dict get $found pad]]
             }
             set k 0
             foreach entry $entries {
@@ -810,7 +835,8 @@ namespace eval flsl {
             lassign [dict get $lv pad_cont] c0 c1
             lassign [dict get $lv pin_track] b0 b1
             set bar {}
-            foreach m [finger_columns $padded $extents $column_origin] {
+            if {!$auto} {set padded [finger_columns $padded $extents $column_origin]}
+            foreach m $padded {
                 if {![dict exists $extents $m]} {error "$cell: no column $m for the pad of $input"}
                 lassign [dict get $extents $m] xi ylo yhi
                 dict set extents $m [list $xi $ylo [expr {max($yhi, $p1)}]]
@@ -848,6 +874,68 @@ namespace eval flsl {
             lappend labels [list $input $x0 $b0 $x1 $b1]
         }
         return $right
+    }
+
+    # ROUTED LINKS
+    # A plan with links auto leaves the poly links to the router: every
+    # input's columns are joined left to right at levels it chooses, and its pad
+    # goes on one of the columns that the plan's pads name (any column of the
+    # input where the plan names none). The Activ drawn so far and the
+    # crossings of a double-height row are obstacles.
+    proc route_row {cell columns pads origin lv options} {
+        variable shapes
+        set entries {}
+        dict for {input cols} $columns {
+            foreach col $cols {
+                lassign $col xi ylo yhi gi ci gates
+                set half [tcl::mathfunc::max {*}[lmap gate $gates {lindex $gate 0}]]
+                lappend entries [list $input [list $gi $ci] $xi $half $ylo $yhi]
+            }
+        }
+        set candidates [dict create]
+        dict for {input cols} $columns {
+            set ids [lmap col $cols {list [lindex $col 3] [lindex $col 4]}]
+            if {[dict exists $pads $input]} {
+                # a bare group index stands for every column of the input there
+                set extents [dict create]
+                foreach col $cols {dict set extents [list [lindex $col 3] [lindex $col 4]] [lrange $col 0 2]}
+                set named {}
+                foreach entry [dict get $pads $input] {
+                    if {[string is integer -strict $entry]} {
+                        lappend named {*}[lmap id $ids {expr {[lindex $id 0] == $entry ? $id : [continue]}}]
+                    } else {
+                        lappend named {*}[finger_columns [list $entry] $extents $origin]
+                    }
+                }
+                set ids $named
+            }
+            dict set candidates $input $ids
+        }
+        set levels {}
+        foreach name {top bottom low high gap gaplow} {
+            lappend levels [concat $name [dict get $lv link_$name]]
+        }
+        set obstacles {}
+        foreach shape $shapes {
+            if {[lindex $shape 0] in {ndiff pdiff}} {
+                lappend obstacles [concat activ [lrange $shape 1 4] [list ""]]
+            }
+        }
+        if {[dict exists $options lines]} {
+            lassign [dict get $lv top_track] t0 t1
+            set centre [expr {($t0 + $t1) / 2.0}]
+            set pad [expr {($template::cont_size + 2 * [template::rule Cnt.d]) / 2.0}]
+            set half [expr {$template::crossing_width / 2.0}]
+            dict for {net place} [dict get $options lines] {
+                lassign $place line contact
+                lappend obstacles [list poly [expr {$line - $half}] [expr {$centre - $pad}] [expr {$line + $half}] $template::row_height $net]
+                lappend obstacles [list poly [expr {$contact - $pad}] [expr {$centre - $pad}] [expr {$contact + $pad}] [expr {$centre + $pad}] $net]
+            }
+        }
+        if {[catch {route::links $entries $levels $candidates $obstacles [dict create pad [dict get $lv pad_poly]]} result]} {
+            error "$cell: $result"
+        }
+        return $result
     }
 
     # RAILS AND TIES
@@ -940,14 +1028,18 @@ namespace eval flsl {
         variable height
         variable row_roles
         set contacts [dict create]
-        dict for {net place} $places {dict set contacts $net [dict get $place contact]}
+        set lines [dict create]
+        dict for {net place} $places {
+            dict set contacts $net [dict get $place contact]
+            dict set lines $net [list [dict get $place line] [dict get $place contact]]
+        }
         set rights {}
         set drawn {}
         foreach key {lower upper} {
             set shapes {}
             set labels {}
             lappend rights [row $cell [rename_plan [dict get $rows $key] $map] $networks $devices \
-                [dict get $row_roles $key] [dict create double 1 crossings $contacts]]
+                [dict get $row_roles $key] [dict create double 1 crossings $contacts lines $lines]]
             if {$key eq "upper"} {
                 set shapes [lmap s $shapes {mirror $s $height}]
                 set labels [lmap l $labels {
@@ -1271,7 +1363,7 @@ namespace eval flsl {
     proc rename_plan {plan map} {
         set rename {{name} {upvar 1 map map; expr {[dict exists $map $name] ? [dict get $map $name] : $name}}}
         foreach key {links pads} {
-            if {![dict exists $plan $key]} continue
+            if {![dict exists $plan $key] || [dict get $plan $key] eq "auto"} continue
             set renamed [dict create]
             dict for {input value} [dict get $plan $key] {
                 dict set renamed [apply $rename $input] $value

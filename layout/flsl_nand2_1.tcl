@@ -35,7 +35,7 @@ flsl::build flsl_nand2_1 {
         }
         risers {1 right 2 right 4 {right under} 5 right}
         jogs {N_HD 1}
-        links {A top B bottom A_N low B_N high}
-        pads {B {0 1} B_N {2 1} A_N {3 1} A {5 0}}
+        links auto
+        pads {B 0 B_N {2 3} A_N {2 3} A 5}
     }
 }

@@ -41,7 +41,7 @@ flsl::build flsl_nor2_1 {
         }
         risers {1 {right under} 2 right 4 right 5 right}
         jogs {N_HI 4}
-        links {A top B bottom A_N high B_N low}
-        pads {B {0 1} A {5 0} A_N {2 0} B_N {3 1}}
+        links auto
+        pads {B 0 A 5 A_N {2 3} B_N {2 3}}
     }
 }
