@@ -169,61 +169,86 @@ as few fingers as keep each within it, on the 5 nm grid and wider ones first (0.
 0.22, 0.215 and 0.215 um). Each finger is a whole copy of its network, so a series network
 becomes parallel stacks, each with its own inner node. The schematic lists the same stacks
 (``XH_I_A_f2`` with node ``H_I_1_f2``), so that LVS compares like with like. In the layout the
-copies follow each other in one strip, every other one reversed, and neighbouring copies share
-the contact between them. A group whose two networks have different finger counts keeps the
-shorter strip's last contact Gat.d from the next column of the other band.
+copies follow each other in one strip, every other one reversed. Where two copies meet on a
+terminal of the network they share that contact. Where they would meet on an inner node, the
+Activ breaks and each copy keeps a contact of its own, 0.51 um from the other, with Act.b between
+their pads. This happens in the three-input networks, because a network such as A1 parallel to
+A2, in series with B1, has no strip that starts and ends on its terminals. A group whose two
+networks have different finger counts keeps the shorter strip's last contact Gat.d from the next
+column of the other band. A contact between two fingers of different widths takes the narrower
+one's Activ pad.
 
-In a header drawn as fingers the VDD and N_H contacts alternate along the strip, and both leave
-upwards in a one-finger header, so one of them must join on the other side. A plan may hold a
-second arrangement under the key ``fingered``, used whenever the headers or the footers are
-drawn as more than one finger. In it the headers join VDD on the bottom track and a riser beside
-the group takes VDD to its rail, and the footers join VSS on the top track with a riser down to
-theirs (``risers``, group and side). The inverter's second arrangement puts each header left of
-its functional group and each footer right of it, so that all four local tracks stay beside
-their groups, and links A at the bottom and A_N at the top across the cell.
+Arrangement with fingers
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every plan holds a second arrangement under the key ``fingered``, which the generator uses as
+soon as any device is drawn as more than one finger. The committed plans of the five cells give
+the same gate orders as their first arrangement, and differ in three ways.
+
+- Metal1. In a header of several fingers the VDD and N_H contacts alternate, so VDD joins on a
+  track below the band and a riser beside the group takes it up to the rail (``risers``, group,
+  side and track). The track is the bottom track, or the under track (0.78 to 0.94 um, M1.b from
+  both the bottom track and the N band contacts) where a local net already runs on the bottom
+  track under the header. A footer's VSS joins on the top track and rises down to its rail. Where
+  a top-track net (N_HD in flsl_nand2_1, N_HI in flsl_nor2_1) passes over a series footer, it
+  runs on the pin track over that footer, with a vertical jog 0.34 um beyond the footer's own
+  top track at each end (``jogs``). A key ``{group band contact copy}`` in ``targets`` sends one
+  copy of a contact (counted from 0, or ``end``) elsewhere, which the double-height cells use to
+  bring only the last Y contact up to the top wire.
+- Links. The plans of the four gates give ``links auto``, and the poly links are found by the
+  router in ``layout/route.tcl``. The pads may be restricted to groups (``pads {A 5 B_N {2 3}}``).
+  The inverter's second arrangement names its links (A at the bottom, A_N at the top) and puts
+  each header left of its functional group and each footer right of it, so that all four local
+  tracks stay beside their groups.
+- Group direction. A strip with an even number of fingers reads alike at both ends, so the next
+  group's order must follow it. The generator turns groups (``turn``, the strip reversed with
+  the plan's contact and column numbers kept) in every combination, fewest turned groups first,
+  until the row routes. In a double-height row the combination must also draw without rule
+  problems before its crossings are placed, and the turns are then fixed for the crossing
+  search.
+
+The router joins the columns of each input left to right, one arc between each pair of
+neighbours, and gives each arc a level. The levels are the six named above and ``over`` (3.07
+to 3.20 um, Gat.b from the high and top links), which is usable only where no pad is near. An
+arc may also be a pin arc, a pad on each of its two columns joined by Metal1 on the pin track,
+but only where no route of poly arcs alone exists. Every input takes one pad among the columns
+that the plan allows. Poly of different inputs keeps Gat.b, links and column extensions keep
+Gat.d from every Activ they do not gate, pads of different inputs lie at least two Metal2
+pitches (0.96 um) apart, and a pad keeps M1.b from other nets' Metal1 on the pin track. No link
+above the P band crosses the middle of a space between two groups that holds a crossing. The
+search is a backtracking search with forward checking that takes the arc with the fewest levels
+left first, tries the levels nearest the bands first for an arc that spans the columns of fewer
+other inputs, and gives up after 200000 tries. The plan's own check then judges the drawn cell.
+
+Where two pin bars come within M1.b of each other, or a pin bar meets another net's Metal1 on
+the pin track, the one-row generator moves the group of the bar's first pad to the right (by the
+shortfall between two bars, by 0.05 um otherwise) and lays the cell out again, for 20 rounds at
+most. No other problem is searched away.
 
 ==============================  ===================================================
 Size point                      Cells that lay out
 ==============================  ===================================================
-widths 0.15 to 0.30 um and      all five, at every point tried
-lengths 0.13 to 1.0 um
-headers or footers over 0.30    flsl_inv_1 only
-um
-functional devices over 0.30    flsl_inv_1 only
-um
+functional devices up to        all five
+0.30 um, headers and footers
+0.15 to 2.4 um, lengths 0.13
+to 1.0 um
+functional devices over 0.30    flsl_inv_1, flsl_nand2_1 and flsl_nor2_1; the
+um                              double-height cells refuse them
 ==============================  ===================================================
 
-The first row rests on the tests in ``tests/layout.test`` (the least sizes, L_NH of 0.15, 0.5
-and 1.0 um, and each length at 0.2 and 1.0 um in the double-height cells) and on a draw of 40
-size points from a fixed seed over widths 0.15 to 0.30 um and all lengths, which every cell
-laid out. A draw of 300 points over the whole grid laid out the inverter every time. Neither
-draw is part of the test suite. ``signoff run`` with the drc, lvs and abutment checks passed on
-all five cells, with the present widths, at three sets of lengths (L_NL, L_PL, L_NH, L_PF):
-0.13, 1.0, 0.13, 0.13 um; 0.15, 0.13, 0.5, 0.2 um; and 1.0, 0.5, 1.0, 1.0 um. The drc and lvs checks passed on flsl_inv_1
-built alone at W_NH = W_PF = 1.2 um with L_NH = 1.0 um (20 devices, 45 sites) and at every width
-2.4 um and every length 1.0 um (64 devices, 149 sites), in a scratch copy of the repository.
-
-Where two pin bars come within M1.b of each other at some size, the one-row generator moves the
-group of the later bar's first pad to the right and lays the cell out again, for 20 rounds at
-most. No other problem is searched away.
-
-The other cells cannot finger their headers and footers in one row. Where two inputs gate
-interleaved fingers of one group, their links must leave the group on opposite sides, because a
-link on the inner level of one side crosses the other input's columns. A two-input cell has two
-inputs of each polarity, each gating three groups along the cell, so the true and the complement
-inputs would both need the level below the bands across the whole cell, and a three-input row has
-three inputs for two sides. Drawing every cell with two or more inputs double-height, with one
-polarity a row, would leave one input a side in two-input cells. A three-input row would need
-each finger as a group of its own, with the nested links between neighbouring groups. Neither is
-built.
+RUNS_PLACEHOLDER
 
 Limits of this version
 ----------------------
 
 - The N band holds a finger up to 0.385 um, where its Activ reaches 1.44 (NW.d); the generator
   refuses a wider one if the finger width is raised.
-- The committed flsl_nand2_1 and flsl_nor2_1 plans, and the rows of the double-height cells,
-  have no arrangement for headers or footers drawn as fingers (section Device sizes).
+- The double-height cells have no arrangement for functional devices drawn as fingers
+  (W_NL or W_PL over 0.30 um). With the copies of a three-input functional group the router
+  found no route at every width 2.4 um and every length 1.0 um, at 0.60 um the Y contact that
+  rises to the top wire lay under N_HD's top track in some rows, and the crossing search then
+  moved the groups right round after round. The generator refuses these sizes with a message
+  that names the width.
 - In the group arrangement a cell with three or more inputs does not fit. Each rail needs a loop
   on the bottom track for its header and on the top track for its footer, so the true and
   complement groups alternate along the cell, and three inputs with a column in three groups

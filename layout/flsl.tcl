@@ -35,6 +35,7 @@ namespace eval flsl {
         dict set r pad_cont {2.86 3.02}
         dict set r link_top {3.43 3.56}
         dict set r link_high {2.735 2.865}
+        dict set r link_over {3.07 3.2}
         dict set r link_bottom {0.22 0.35}
         dict set r link_low {0.53 0.66}
         dict set r link_gap {1.715 1.845}
@@ -186,18 +187,16 @@ namespace eval flsl {
 
     # FINGERS
     # A network with several fingers repeats its strip, every other copy
-    # reversed, so that neighbouring copies share the contact between them.
+    # reversed, so that neighbouring copies meet on an end item of the strip.
     # Inner nodes of a copy after the first take the finger's suffix, as in
-    # the schematic. Each item keeps the index of the item it copies (origin)
-    # and each gate its finger's width.
+    # the schematic. Copies that meet on a terminal share its contact. Copies
+    # that meet on an inner node meet on two nets, and the Activ breaks
+    # there. That slot holds {b LEFT RIGHT}, the last contact of one island
+    # and the first contact of the next. Each item keeps the index of the
+    # item it copies (origin) and each gate its finger's width.
     proc fingered {network items widths} {
         set ends [list [dict get $network upper] [dict get $network lower]]
         set count [llength $items]
-        # copies share their end contacts, which must therefore be the
-        # network's own terminals
-        if {[llength $widths] > 1 && ([lindex $items 0 1] ni $ends || [lindex $items end 1] ni $ends)} {
-            error "[dict get $network role]: a strip that ends on an inner node cannot be drawn as fingers"
-        }
         set result {}
         set origins {}
         set gate_widths {}
@@ -207,7 +206,13 @@ namespace eval flsl {
             set indices {}
             for {set i 0} {$i < $count} {incr i} {lappend indices $i}
             if {$finger % 2} {set indices [lreverse $indices]}
-            if {$finger > 0} {set indices [lrange $indices 1 end]}
+            if {$finger > 0} {
+                set name [lindex $items [lindex $indices 0] 1]
+                if {$name ni $ends} {
+                    lset result end [list b [lindex $result end 1] $name$suffix]
+                }
+                set indices [lrange $indices 1 end]
+            }
             foreach i $indices {
                 lassign [lindex $items $i] kind name
                 if {$kind ne "g" && $name ni $ends} {append name $suffix}
@@ -218,6 +223,12 @@ namespace eval flsl {
             incr finger
         }
         return [dict create items $result origins $origins widths $gate_widths fingers [llength $widths]]
+    }
+
+    # Offset of each contact of a break from its slot. The contacts keep
+    # their Activ pads, and the two islands keep Act.b between them.
+    proc break_half {} {
+        return [expr {$template::cont_size / 2.0 + [template::rule Cnt.c] + [template::rule Act.b] / 2.0}]
     }
 
     # Column number, counted over the gates of the first finger, of the gate
@@ -251,12 +262,40 @@ namespace eval flsl {
         return $result
     }
 
+    # Items {first last} of each island of a strip, left to right. A break
+    # ends one island and starts the next.
+    proc islands {items} {
+        set result {}
+        set start 0
+        for {set i 1} {$i < [llength $items] - 1} {incr i} {
+            if {[lindex $items $i 0] eq "b"} {
+                lappend result [list $start $i]
+                set start $i
+            }
+        }
+        lappend result [list $start [expr {[llength $items] - 1}]]
+        return $result
+    }
+
+    # X of the contact of item i that faces item j. A break has one contact
+    # on each side of its slot.
+    proc contact_x {items abs i j} {
+        set x [lindex $abs $i]
+        if {[lindex $items $i 0] ne "b"} {return $x}
+        return [expr {$j < $i ? $x - [break_half] : $x + [break_half]}]
+    }
+
     # Width of the gate at or next to item i of a strip.
+    # A contact between two gates takes the narrower one's, so that a contact
+    # beside a narrow finger keeps its Activ pad.
     proc width_at {strip i} {
         set widths [dict get $strip widths]
-        foreach j [list $i [expr {$i - 1}] [expr {$i + 1}]] {
-            if {$j >= 0 && $j < [llength $widths] && [lindex $widths $j] ne ""} {return [lindex $widths $j]}
+        if {[lindex $widths $i] ne ""} {return [lindex $widths $i]}
+        set near {}
+        foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+            if {$j >= 0 && $j < [llength $widths] && [lindex $widths $j] ne ""} {lappend near [lindex $widths $j]}
         }
+        if {[llength $near]} {return [tcl::mathfunc::min {*}$near]}
         return [dict get $strip w]
     }
 
@@ -278,12 +317,14 @@ namespace eval flsl {
             set options [lrange $part 1 end]
             set mid lower
             set flip 0
+            set turn 0
             set order {}
             set start ""
             for {set k 0} {$k < [llength $options]} {incr k} {
                 set option [lindex $options $k]
                 switch -- $option {
                     flip {set flip 1}
+                    turn {set turn 1}
                     mid_upper {set mid upper}
                     mid_lower {set mid lower}
                     order {set order [lindex $options [incr k]]}
@@ -303,8 +344,23 @@ namespace eval flsl {
             } else {
                 set items [strip $network $mid $flip]
             }
+            # a turned strip runs the other way but keeps the plan's contact
+            # and column numbers
+            set count [llength $items]
+            set numbers [dict create]
+            set column 0
+            for {set i 0} {$i < $count} {incr i} {
+                if {[lindex $items $i 0] eq "g"} {dict set numbers $i $column; incr column}
+            }
             set widths [circuit::fingers [width_of $role]]
-            set strip [fingered $network $items $widths]
+            if {$turn} {
+                set strip [fingered $network [lreverse $items] $widths]
+                dict set strip origins [lmap o [dict get $strip origins] {expr {$count - 1 - $o}}]
+                set items [lreverse $items]
+            } else {
+                set strip [fingered $network $items $widths]
+            }
+            dict set strip numbers $numbers
             dict set strip role $role
             dict set strip type $type
             dict set strip w [tcl::mathfunc::max {*}$widths]
@@ -327,6 +383,7 @@ namespace eval flsl {
     # Slot positions relative to the group's first contact.
     proc place_group {group} {
         set strips [dict values [dict get $group strips]]
+        set pad [expr {$template::cont_size / 2.0 + [template::rule Cnt.c]}]
         set count [tcl::mathfunc::max {*}[lmap s $strips {llength [dict get $s items]}]]
         set xs [list 0.0]
         set x 0.0
@@ -348,10 +405,21 @@ namespace eval flsl {
                 set b [lindex [dict get $s items] $i]
                 set node [expr {[lindex $a 0] eq "g" ? $b : $a}]
                 set gate [expr {[lindex $a 0] eq "g" ? $i - 1 : $i}]
-                if {[lindex $node 0] eq "c"} {
-                    set step [expr {max($step, [gate_to_contact [width_at $s $gate] [dict get $s l]])}]
-                } else {
-                    set step [expr {max($step, ([dict get $s l] + [template::rule Gat.b]) / 2.0)}]
+                set contact [gate_to_contact [width_at $s $gate] [dict get $s l]]
+                switch -- [lindex $node 0] {
+                    c {
+                        # a contact with a pad keeps Gat.d from the wider gate too
+                        set index [expr {$gate == $i ? $i - 1 : $i}]
+                        set narrow [gate_to_contact [width_at $s $index] [dict get $s l]]
+                        set step [expr {max($step, $contact, $narrow)}]
+                    }
+                    b {
+                        # the gate also keeps Gat.d from the other island's Activ
+                        set half [break_half]
+                        set reach [expr {[dict get $s l] / 2.0 + [template::rule Gat.d] + $pad - $half}]
+                        set step [expr {max($step, $contact + $half, $reach)}]
+                    }
+                    default {set step [expr {max($step, ([dict get $s l] + [template::rule Gat.b]) / 2.0)}]}
                 }
             }
             set x [on_grid [expr {$x + $step}]]
@@ -396,6 +464,7 @@ namespace eval flsl {
             return [layout_double $cell $plan $map $networks $devices]
         }
         set plan [rename_plan $plan $map]
+        set plan [turn_groups $plan [turned $cell $plan $networks $devices [dict keys $networks]]]
 
         # Two pin bars that meet move the group of the right one's first pad
         # away, 20 rounds at most; any other problem ends the search.
@@ -553,7 +622,80 @@ namespace eval flsl {
     # Options: double (a row of a double-height cell, whose footers take their
     # N_L node to the top track) and crossings (net -> contact x of the GatPoly
     # crossing that the net's top track must reach).
+    # With routed links a group's strips may run either way, because with an
+    # even finger count a group's two ends read alike and the next group's
+    # order must follow them. The groups are turned in every combination,
+    # fewest turned groups first, until the links of the row route; the turns
+    # are then fixed in the plan before any crossing or pin bar is placed.
     proc row {cell plan networks devices roles options} {
+        return [row_once $cell $plan $networks $devices $roles $options]
+    }
+
+    proc turned {cell plan networks devices roles {double 0}} {
+        variable shapes
+        variable labels
+        if {[plan_value $plan links] ne "auto"} {return 0}
+        set count [llength [dict get $plan groups]]
+        set combos {}
+        for {set mask 0} {$mask < (1 << $count)} {incr mask} {
+            set bits 0
+            for {set m $mask} {$m} {set m [expr {$m & ($m - 1)}]} {incr bits}
+            lappend combos [list $bits $mask]
+        }
+        set saved [list $shapes $labels]
+        set first ""
+        set routed ""
+        try {
+            foreach combo [lsort -integer -index 0 $combos] {
+                set mask [lindex $combo 1]
+                set shapes {}
+                set labels {}
+                set tried [turn_groups $plan $mask]
+                # a row of a double-height cell must also draw clean without
+                # its crossings, which come later
+                set options [expr {$double ? {double 1} : {route_only 1}}]
+                if {![catch {row_once $cell $tried $networks $devices $roles $options} result options]} {
+                    if {!$double || [llength [concat [check] [check_access]]] == 0} {return $mask}
+                    if {$routed eq ""} {set routed $mask}
+                    continue
+                }
+                if {![string match "*: no poly route*" $result]} {
+                    return -options $options $result
+                }
+                if {$first eq ""} {set first $result}
+            }
+        } finally {
+            lassign $saved shapes labels
+        }
+        if {$routed ne ""} {return $routed}
+        error $first
+    }
+
+    proc turn_groups {plan mask} {
+        set groups {}
+        set index 0
+        foreach spec [dict get $plan groups] {
+            if {($mask >> $index) & 1} {set spec [lmap part $spec {concat $part turn}]}
+            lappend groups $spec
+            incr index
+        }
+        return [dict replace $plan groups $groups]
+    }
+
+    # No link above the P band runs across the space between two groups that
+    # a crossing lies in; the crossing search keeps the crossing clear of the
+    # columns beside it.
+    proc zone_forbid {plan placed} {
+        set forbid {}
+        foreach index [plan_value $plan zones] {
+            if {$index < 0 || $index + 1 >= [llength $placed]} continue
+            set x [expr {([lindex [dict get [lindex $placed $index] abs] end] + [lindex [dict get [lindex $placed [expr {$index + 1}]] abs] 0]) / 2.0}]
+            lappend forbid [list high $x] [list over $x] [list top $x]
+        }
+        return $forbid
+    }
+
+    proc row_once {cell plan networks devices roles options} {
         variable labels
         set double [expr {[dict exists $options double] && [dict get $options double]}]
         set crossings [expr {[dict exists $options crossings] ? [dict get $options crossings] : {}}]
@@ -591,47 +733,72 @@ namespace eval flsl {
                 set diff [expr {$band eq "n" ? "ndiff" : "pdiff"}]
                 set fet [expr {$band eq "n" ? "nmos" : "pmos"}]
                 set cont [expr {$band eq "n" ? "ndc" : "pdc"}]
-                set first [lindex $abs 0]
-                set last [lindex $abs [expr {[llength $items] - 1}]]
                 set uniform [expr {[llength [lsort -unique [lsearch -all -inline -not $gate_widths ""]]] == 1}]
-                if {$uniform && $w >= 0.30 - 1e-9} {
-                    add $diff [expr {$first - 0.15}] $base [expr {$last + 0.15}] [expr {$base + $w}]
-                } elseif {$uniform} {
-                    add $diff $first $base $last [expr {$base + $w}]
+                if {$uniform} {
+                    foreach island [islands $items] {
+                        lassign $island i0 i1
+                        set x0 [contact_x $items $abs $i0 [expr {$i0 + 1}]]
+                        set x1 [contact_x $items $abs $i1 [expr {$i1 - 1}]]
+                        if {$w >= 0.30 - 1e-9} {
+                            add $diff [expr {$x0 - 0.15}] $base [expr {$x1 + 0.15}] [expr {$base + $w}]
+                        } else {
+                            add $diff $x0 $base $x1 [expr {$base + $w}]
+                        }
+                    }
                 } else {
                     # fingers of unequal width, each its own Activ between its contacts
                     for {set i 1} {$i < [llength $items] - 1} {incr i} {
                         set gw [lindex $gate_widths $i]
                         if {$gw eq ""} continue
-                        set x0 [lindex $abs [expr {$i - 1}]]
-                        set x1 [lindex $abs [expr {$i + 1}]]
-                        if {$gw >= 0.30 - 1e-9 && $i == 1} {set x0 [expr {$x0 - 0.15}]}
-                        if {$gw >= 0.30 - 1e-9 && $i == [llength $items] - 2} {set x1 [expr {$x1 + 0.15}]}
+                        set before [expr {$i - 1}]
+                        set after [expr {$i + 1}]
+                        set x0 [contact_x $items $abs $before $i]
+                        set x1 [contact_x $items $abs $after $i]
+                        if {$gw >= 0.30 - 1e-9 && ($before == 0 || [lindex $items $before 0] eq "b")} {set x0 [expr {$x0 - 0.15}]}
+                        if {$gw >= 0.30 - 1e-9 && ($after == [llength $items] - 1 || [lindex $items $after 0] eq "b")} {set x1 [expr {$x1 + 0.15}]}
                         add $diff $x0 $base $x1 [expr {$base + $gw}]
                     }
                 }
                 set i 0
                 set column 0
+                set seen [dict create]
+                set copies [dict create]
+                foreach item $items origin $origins {
+                    if {[lindex $item 0] ni {c b}} continue
+                    set key [list $gindex $band $origin]
+                    dict incr copies $key [expr {[lindex $item 0] eq "b" ? 2 : 1}]
+                }
                 foreach item $items {
                     set xi [lindex $abs $i]
                     lassign $item kind name
-                    if {$kind eq "c"} {
-                        set near [width_at $s $i]
-                        if {$near < 0.30 - 1e-9} {
-                            add $diff [expr {$xi - 0.15}] $base [expr {$xi + 0.15}] [expr {$base + max($near, 0.30)}]
+                    if {$kind in {c b}} {
+                        # a break holds the last contact of one island and the first of the next
+                        if {$kind eq "c"} {
+                            set contacts [list [list $xi $name [width_at $s $i]]]
+                        } else {
+                            set contacts {}
+                            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] net [lrange $item 1 2] {
+                                lappend contacts [list [contact_x $items $abs $i $j] $net [lindex $gate_widths $j]]
+                            }
                         }
-                        add $cont [expr {$xi - 0.08}] [expr {$base + 0.07}] [expr {$xi + 0.08}] [expr {$base + 0.23}] $name
-                        add metal1 [expr {$xi - 0.13}] [expr {$base + 0.07}] [expr {$xi + 0.13}] [expr {$base + 0.23}] $name
                         set key [list $gindex $band [lindex $origins $i]]
-                        set targets [default_targets $name $band $double]
-                        if {[dict exists $targets_of $key]} {
-                            set targets [dict get $targets_of $key]
-                        }
-                        set half [expr {$key in $wide ? 0.105 : 0.08}]
-                        # a supply that rises beside its group keeps a track of that group
-                        set tag [expr {[dict get $group riser] ne "" && $name in {VDD VSS} ? $gindex : ""}]
-                        foreach target $targets {
-                            lappend stems [list $name $target $xi $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half $tag]
+                        foreach contact $contacts {
+                            lassign $contact xc net near
+                            if {$near < 0.30 - 1e-9} {
+                                add $diff [expr {$xc - 0.15}] $base [expr {$xc + 0.15}] [expr {$base + max($near, 0.30)}]
+                            }
+                            add $cont [expr {$xc - 0.08}] [expr {$base + 0.07}] [expr {$xc + 0.08}] [expr {$base + 0.23}] $net
+                            add metal1 [expr {$xc - 0.13}] [expr {$base + 0.07}] [expr {$xc + 0.13}] [expr {$base + 0.23}] $net
+                            set copy [expr {[dict exists $seen $key] ? [dict get $seen $key] : 0}]
+                            dict set seen $key [expr {$copy + 1}]
+                            set targets [targets_of_copy $targets_of $key $copy [dict get $copies $key] \
+                                [default_targets $net $band $double]]
+                            set half [expr {$key in $wide ? 0.105 : 0.08}]
+                            # a supply that rises beside its group keeps a track of that group
+                            set tag [expr {[dict get $group riser] ne "" && $net in {VDD VSS} ? $gindex : ""}]
+                            foreach target $targets {
+                                lappend stems [list $net $target $xc $band [expr {$base + 0.07}] [expr {$base + 0.23}] $half $tag]
+                            }
                         }
                     } elseif {$kind eq "g"} {
                         set gw [lindex $gate_widths $i]
@@ -641,7 +808,7 @@ namespace eval flsl {
                         set cap1 [expr {$base + $gw + [template::rule Gat.c]}]
                         set activ_top [expr {$base + max($gw, 0.30)}]
                         dict lappend columns $name [list $xi $cap0 $cap1 $gindex $column [list [list $half $cap0 $cap1 $activ_top]]]
-                        dict set column_origin [list $gindex $column] [base_column $items $origins $i]
+                        dict set column_origin [list $gindex $column] [dict get $s numbers [lindex $origins $i]]
                         incr column
                     }
                     incr i
@@ -781,7 +948,8 @@ namespace eval flsl {
         }
         set auto [expr {$links eq "auto"}]
         if {$auto} {
-            set routed [route_row $cell $columns $pads $column_origin $lv $options]
+            set routed [route_row $cell $columns $pads $column_origin $lv [dict create forbid [zone_forbid $plan $placed]]]
+            if {[dict exists $options route_only]} {return $routed}
             set links {}
         }
         dict for {input cols} $columns {
@@ -801,11 +969,25 @@ namespace eval flsl {
                 set k 0
                 foreach link [dict get $found links] {
                     lassign $link level x0 x1
-                    lassign [dict get $lv link_$level] l0 l1
-                    add poly [expr {$x0 - 0.065}] $l0 [expr {$x1 + 0.065}] $l1 $input
+                    if {$level eq "pin"} {
+                        # pads at both ends joined on the pin track
+                        lassign [dict get $lv pad_poly] l0 l1
+                        lassign [dict get $lv pad_cont] c0 c1
+                        lassign [dict get $lv pin_track] b0 b1
+                        foreach x [list $x0 $x1] {
+                            add poly [expr {$x - 0.15}] $l0 [expr {$x + 0.15}] $l1 $input
+                            add pc [expr {$x - 0.08}] $c0 [expr {$x + 0.08}] $c1 $input
+                        }
+                        add metal1 [expr {$x0 - 0.13}] $b0 [expr {$x1 + 0.13}] $b1 $input
+                    } else {
+                        lassign [dict get $lv link_$level] l0 l1
+                        add poly [expr {$x0 - 0.065}] $l0 [expr {$x1 + 0.065}] $l1 $input
+                    }
                     dict for {m extent} $extents {
                         lassign $extent xi ylo yhi
                         if {$xi < $x0 - 1e-6 || $xi > $x1 + 1e-6} continue
+                        # a pin arc joins only the columns at its ends
+                        if {$level eq "pin" && abs($xi - $x0) > 1e-6 && abs($xi - $x1) > 1e-6} continue
                         dict set extents $m [list $xi [expr {min($ylo, $l0)}] [expr {max($yhi, $l1)}]]
                         dict lappend joined $m link$k
                     }
@@ -880,8 +1062,8 @@ namespace eval flsl {
     # A plan with links auto leaves the poly links to the router: every
     # input's columns are joined left to right at levels it chooses, and its pad
     # goes on one of the columns that the plan's pads name (any column of the
-    # input where the plan names none). The Activ drawn so far and the
-    # crossings of a double-height row are obstacles.
+    # input where the plan names none). The Activ drawn so far is an
+    # obstacle.
     proc route_row {cell columns pads origin lv options} {
         variable shapes
         set entries {}
@@ -907,35 +1089,36 @@ namespace eval flsl {
                         lappend named {*}[finger_columns [list $entry] $extents $origin]
                     }
                 }
-                set ids $named
+                set ids {}
+                foreach id $named {if {$id ni $ids} {lappend ids $id}}
             }
             dict set candidates $input $ids
         }
         set levels {}
-        foreach name {top bottom low high gap gaplow} {
+        foreach name {top bottom low high gap gaplow over} {
             lappend levels [concat $name [dict get $lv link_$name]]
         }
         set obstacles {}
+        lassign [dict get $lv pin_track] b0 b1
         foreach shape $shapes {
-            if {[lindex $shape 0] in {ndiff pdiff}} {
-                lappend obstacles [concat activ [lrange $shape 1 4] [list ""]]
+            lassign $shape layer x0 y0 x1 y1 net
+            if {$layer in {ndiff pdiff}} {
+                lappend obstacles [list activ $x0 $y0 $x1 $y1 ""]
+            } elseif {$layer eq "metal1" && $y0 < $b1 && $y1 > $b0} {
+                lappend obstacles [list metal $x0 $y0 $x1 $y1 $net]
             }
         }
-        if {[dict exists $options lines]} {
-            lassign [dict get $lv top_track] t0 t1
-            set centre [expr {($t0 + $t1) / 2.0}]
-            set pad [expr {($template::cont_size + 2 * [template::rule Cnt.d]) / 2.0}]
-            set half [expr {$template::crossing_width / 2.0}]
-            dict for {net place} [dict get $options lines] {
-                lassign $place line contact
-                lappend obstacles [list poly [expr {$line - $half}] [expr {$centre - $pad}] [expr {$line + $half}] $template::row_height $net]
-                lappend obstacles [list poly [expr {$contact - $pad}] [expr {$centre - $pad}] [expr {$contact + $pad}] [expr {$centre + $pad}] $net]
-            }
+        set forbid [expr {[dict exists $options forbid] ? [dict get $options forbid] : {}}]
+        # two M2 pitches between pads of different inputs leave room for two
+        # pin bars of two access points each
+        set pad_space [expr {2 * $template::m2_pitch}]
+        # pin arcs only where poly alone finds no route
+        foreach pins {0 1} {
+            set failed [catch {route::links $entries $levels $candidates $obstacles \
+                [dict create pad [dict get $lv pad_poly] forbid $forbid pad_space $pad_space pin_arcs $pins ranks {gap 0 gaplow 0 low 1 high 1 bottom 2 over 2 top 3}]} result]
+            if {!$failed} {return $result}
         }
-        if {[catch {route::links $entries $levels $candidates $obstacles [dict create pad [dict get $lv pad_poly]]} result]} {
-            error "$cell: $result"
-        }
-        return $result
+        error "$cell: $result"
     }
 
     # RAILS AND TIES
@@ -999,6 +1182,12 @@ namespace eval flsl {
     proc layout_double {cell plan map networks devices} {
         variable width
         variable height $template::double_height
+        # functional devices as fingers: no arrangement yet
+        foreach name {W_NL W_PL} {
+            if {[llength [circuit::fingers [set ::sizing::$name]]] > 1} {
+                error "$cell: $name = [set ::sizing::$name] um needs fingers, which a double-height cell has no arrangement for"
+            }
+        }
         set rows [plan_value $plan rows]
         foreach key [dict keys $rows] {
             if {$key ni {lower upper}} {error "$cell: unknown row $key"}
@@ -1007,6 +1196,24 @@ namespace eval flsl {
             if {![dict exists $rows $key]} {error "$cell: the plan has no $key row"}
         }
         set crossings [plan_value $plan crossings]
+        if {[lsearch -exact [concat {*}[dict values $crossings]] after] >= 0} {
+            # each row knows the groups that its crossings lie between
+            foreach key {lower upper} k {0 1} {
+                set zones {}
+                dict for {net spec} $crossings {
+                    set index [lindex $spec 2 $k]
+                    if {[string is integer -strict $index] && $index ni $zones} {lappend zones $index}
+                }
+                dict set rows $key zones $zones
+            }
+        }
+        # turns of the routed rows, fixed before the crossings are placed
+        variable row_roles
+        foreach key {lower upper} {
+            set row [dict get $rows $key]
+            set mask [turned $cell [rename_plan $row $map] $networks $devices [dict get $row_roles $key] 1]
+            dict set rows $key [turn_groups $row $mask]
+        }
         if {[lsearch -exact [concat {*}[dict values $crossings]] after] >= 0} {
             lassign [place_crossings $cell $rows $crossings $map $networks $devices] places rows
         } else {
@@ -1028,18 +1235,14 @@ namespace eval flsl {
         variable height
         variable row_roles
         set contacts [dict create]
-        set lines [dict create]
-        dict for {net place} $places {
-            dict set contacts $net [dict get $place contact]
-            dict set lines $net [list [dict get $place line] [dict get $place contact]]
-        }
+        dict for {net place} $places {dict set contacts $net [dict get $place contact]}
         set rights {}
         set drawn {}
         foreach key {lower upper} {
             set shapes {}
             set labels {}
             lappend rights [row $cell [rename_plan [dict get $rows $key] $map] $networks $devices \
-                [dict get $row_roles $key] [dict create double 1 crossings $contacts lines $lines]]
+                [dict get $row_roles $key] [dict create double 1 crossings $contacts]]
             if {$key eq "upper"} {
                 set shapes [lmap s $shapes {mirror $s $height}]
                 set labels [lmap l $labels {
@@ -1423,6 +1626,19 @@ namespace eval flsl {
         return $problems
     }
 
+    # Targets of one copy of a contact {group band origin}. A key with a
+    # fourth word names one copy, counted from the left from 0, or the last
+    # one (end), and comes before the key of all copies.
+    proc targets_of_copy {targets key copy count default} {
+        foreach name [list $copy [expr {$copy == $count - 1 ? "end" : ""}]] {
+            if {$name ne "" && [dict exists $targets [concat $key $name]]} {
+                return [dict get $targets [concat $key $name]]
+            }
+        }
+        if {[dict exists $targets $key]} {return [dict get $targets $key]}
+        return $default
+    }
+
     proc default_targets {net {band n} {double 0}} {
         switch -- $net {
             N_HD - N_HI {return top}
@@ -1578,6 +1794,18 @@ namespace eval flsl {
                 set d [gap $a $b]
                 if {$d < [template::rule Gat.b] - 1e-6} {
                     lappend problems "GatPoly [lindex $a 5]/[lindex $b 5] [format %.3f $d]: $a | $b"
+                }
+            }
+        }
+        # Activ shapes that touch are one region, and separate regions keep Act.b
+        set n [llength $activ]
+        for {set i 0} {$i < $n} {incr i} {
+            set a [lindex $activ $i]
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                set b [lindex $activ $j]
+                set d [gap $a $b]
+                if {$d > 1e-6 && $d < [template::rule Act.b] - 1e-6} {
+                    lappend problems "Activ [format %.3f $d] < [template::rule Act.b]: $a | $b"
                 }
             }
         }

@@ -64,12 +64,12 @@ flsl::build flsl_oai21_1 {
                     {0 n 2} gap_high
                     {0 n 6} gap_high
                     {0 n 4} under
-                    {2 n 2} bottom
-                    {2 n 6} bottom
+                    {2 n 2} under
+                    {2 n 6} under
                 }
                 risers {0 {right under}}
                 links auto
-                pads {A1 {2 1} A2 {2 2} B1 {1 2}}
+                pads {A1 {0 1 2} A2 {0 1 2} B1 {0 1 2}}
             }
             upper {
                 groups {
@@ -79,7 +79,8 @@ flsl::build flsl_oai21_1 {
                 }
                 targets {
                     {0 n 4} gap_low
-                    {0 p 6} {gap_low top_wire}
+                    {0 p 6} gap_low
+                    {0 p 6 end} {gap_low top_wire}
                     {0 p 0} gap_high
                     {0 p 4} gap_high
                     {1 p 2} gap_high
@@ -88,7 +89,7 @@ flsl::build flsl_oai21_1 {
                 }
                 risers {2 {left under}}
                 links auto
-                pads {A1_N {1 1} A2_N {0 0} B1_N {1 0}}
+                pads {A1_N {0 1 2} A2_N {0 1 2} B1_N {0 1 2}}
             }
         }
     }

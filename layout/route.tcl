@@ -1,6 +1,6 @@
 namespace eval flsl::route {
     # Gat.b and Gat.d of the kit, and the pad's place under the pin track
-    variable defaults {gat_b 0.18 gat_d 0.07 pad {2.79 3.09} limit 200000 forbid {}}
+    variable defaults {gat_b 0.18 gat_d 0.07 pad {2.79 3.09} limit 200000 forbid {} pad_space 0 pin_arcs 0 m1_b 0.18 ranks {}}
     variable link_end 0.065   ;# a link runs this far past the centres it joins
     variable pad_half 0.15    ;# 0.30 um pad
     variable nodes 0
@@ -139,11 +139,18 @@ namespace eval flsl::route {
             }
         }
         set options [dict merge $defaults $options]
-        foreach key {gat_b gat_d} {
+        foreach key {gat_b gat_d pad_space m1_b} {
             if {[number [dict get $options $key] "option $key"] < 0} {error "option $key must not be negative"}
         }
         set count [dict get $options limit]
         if {![string is integer -strict $count] || $count < 1} {error "option limit must be a positive count, not \"$count\""}
+        set ranks [dict get $options ranks]
+        if {![string is list $ranks] || [llength $ranks] % 2} {error "option ranks must be a dict, not \"$ranks\""}
+        dict for {name rank} $ranks {
+            if {![dict exists $levels $name]} {error "option ranks names no link level $name"}
+            if {![string is integer -strict $rank] || $rank < 0} {error "rank of level $name must be a count, not \"$rank\""}
+        }
+        if {[dict get $options pin_arcs] ni {0 1}} {error "option pin_arcs must be 0 or 1, not \"[dict get $options pin_arcs]\""}
         set pad [entries [dict get $options pad] "option pad"]
         if {[llength $pad] != 2} {error "option pad must read {y0 y1}, not \"$pad\""}
         lassign $pad p0 p1
@@ -177,6 +184,7 @@ namespace eval flsl::route {
     proc read_obstacles {obstacles} {
         set poly {}
         set activ {}
+        set metal {}
         foreach entry [entries $obstacles obstacles] {
             if {![string is list $entry] || [llength $entry] != 6} {
                 error "obstacle entry must read {layer x0 y0 x1 y1 net}, not \"$entry\""
@@ -187,10 +195,11 @@ namespace eval flsl::route {
             switch -- $layer {
                 poly {lappend poly [list $x0 $y0 $x1 $y1 $net]}
                 activ {lappend activ [list $x0 $y0 $x1 $y1]}
-                default {error "obstacle layer must be poly or activ, not $layer"}
+                metal {lappend metal [list $x0 $x1 $net]}
+                default {error "obstacle layer must be poly, activ or metal, not $layer"}
             }
         }
-        return [list $poly $activ]
+        return [list $poly $activ $metal]
     }
 
     proc read_pads {pads owned columns} {
@@ -223,7 +232,7 @@ namespace eval flsl::route {
         set levels [read_levels $levels]
         set options [read_options $options $levels]
         set columns [read_columns $columns]
-        lassign [read_obstacles $obstacles] polys activs
+        lassign [read_obstacles $obstacles] polys activs metals
         set gat_b [dict get $options gat_b]
         set gat_d [dict get $options gat_d]
         lassign [dict get $options pad] p0 p1
@@ -249,14 +258,45 @@ namespace eval flsl::route {
                 set xa [lindex $ca 1]
                 set xb [lindex $cb 1]
                 lappend vars [list arc $input $a $b $xa]
-                lappend choices [dict keys $levels]
-                lappend shapes [lmap {name band} $levels {
-                    lassign $band y0 y1
+                set values [dict keys $levels]
+                set ranks [dict get $options ranks]
+                if {[dict size $ranks]} {
+                    # an arc over the columns of k other inputs tries the
+                    # levels k steps out from the bands first, then those
+                    # further out, then those further in
+                    set between [dict create]
+                    dict for {id column} $columns {
+                        set x [lindex $column 1]
+                        if {[lindex $column 0] ne $input && $x > $xa && $x < $xb} {dict set between [lindex $column 0] 1}
+                    }
+                    set want [dict size $between]
+                    set keyed {}
+                    foreach name $values {
+                        set rank [expr {[dict exists $ranks $name] ? [dict get $ranks $name] : 0}]
+                        lappend keyed [list [expr {$rank >= $want ? $rank - $want : 100 + $want - $rank}] $name]
+                    }
+                    set values [lmap item [lsort -integer -index 0 $keyed] {lindex $item 1}]
+                }
+                set drawn_values [lmap name $values {
+                    lassign [dict get $levels $name] y0 y1
                     set drawn [list [list [expr {$xa - $link_end}] $y0 [expr {$xb + $link_end}] $y1 [list $a $b]]]
                     foreach part [extension $ca $y0 $y1] {lappend drawn [concat $part [list [list $a]]]}
                     foreach part [extension $cb $y0 $y1] {lappend drawn [concat $part [list [list $b]]]}
                     set drawn
                 }]
+                if {[dict get $options pin_arcs]} {
+                    # a pad on each column, joined by Metal1 on the pin track
+                    lappend values pin
+                    set drawn {}
+                    foreach id [list $a $b] column [list $ca $cb] {
+                        set x [lindex $column 1]
+                        lappend drawn [list [expr {$x - $pad_half}] $p0 [expr {$x + $pad_half}] $p1 [list $id]]
+                        foreach part [extension $column $p0 $p1] {lappend drawn [concat $part [list [list $id]]]}
+                    }
+                    lappend drawn_values $drawn
+                }
+                lappend choices $values
+                lappend shapes $drawn_values
             }
             set candidates [dict get $pads $input]
             lappend vars [list pad $input {} {} [lindex [dict get $columns [lindex $ids 0]] 1]]
@@ -301,13 +341,64 @@ namespace eval flsl::route {
                 if {$clear} {lappend alive $j}
                 incr j
             }
+            # the Metal1 of a pad or pin arc keeps M1.b from other nets on the pin track
+            set m1_b [dict get $options m1_b]
+            set alive [lmap j $alive {
+                set value [lindex $values $j]
+                set span {}
+                if {$kind eq "pad"} {
+                    set x [lindex [dict get $columns $value] 1]
+                    set span [list [expr {$x - 0.13}] [expr {$x + 0.13}]]
+                } elseif {$value eq "pin"} {
+                    set span [list [expr {[lindex [dict get $columns [lindex $var 2]] 1] - 0.13}] [expr {[lindex [dict get $columns [lindex $var 3]] 1] + 0.13}]]
+                }
+                set free 1
+                if {$span ne ""} {
+                    lassign $span s0 s1
+                    foreach metal $metals {
+                        lassign $metal m0 m1 net
+                        if {$net ne $input && $s0 < $m1 + $m1_b - 1e-6 && $m0 < $s1 + $m1_b - 1e-6} {set free 0; break}
+                    }
+                }
+                expr {$free ? $j : [continue]}
+            }]
             if {[llength $alive] == 0} {
                 error "no poly route: [describe $var] clears no [expr {$kind eq "arc" ? "level" : "candidate"}]"
             }
             lappend domains $alive
         }
 
-        set solution [solve $vars $choices $domains [conflicts $vars $shapes $domains $gat_b] [dict get $options limit]]
+        # Metal1 on the pin track: a pad, or a pin arc from pad to pad, of one
+        # input keeps half the pad spacing on each side clear of another's
+        set conflicts [conflicts $vars $shapes $domains $gat_b]
+        set half [expr {[dict get $options pad_space] / 2.0}]
+        set metal {}
+        set v 0
+        foreach var $vars values $choices domain $domains {
+            lassign $var kind input a b
+            foreach j $domain {
+                set value [lindex $values $j]
+                if {$kind eq "pad"} {
+                    set x [lindex [dict get $columns $value] 1]
+                    lappend metal [list $v $j $input [expr {$x - $half}] [expr {$x + $half}]]
+                } elseif {$value eq "pin"} {
+                    set x0 [lindex [dict get $columns $a] 1]
+                    set x1 [lindex [dict get $columns $b] 1]
+                    lappend metal [list $v $j $input [expr {$x0 - $half}] [expr {$x1 + $half}]]
+                }
+            }
+            incr v
+        }
+        foreach first $metal {
+            lassign $first v j input x0 x1
+            foreach second $metal {
+                lassign $second w m other y0 y1
+                if {$other eq $input} continue
+                if {$x0 < $y1 - 1e-6 && $y0 < $x1 - 1e-6} {dict lappend conflicts $v,$j $w $m}
+            }
+        }
+
+        set solution [solve $vars $choices $domains $conflicts [dict get $options limit]]
 
         # extents of every column and the links of each level
         set result [dict create]
@@ -325,7 +416,7 @@ namespace eval flsl::route {
                 dict set result $input pad $value
                 set reached [list [list $value $p0 $p1]]
             } else {
-                lassign [dict get $levels $value] y0 y1
+                lassign [expr {$value eq "pin" ? [list $p0 $p1] : [dict get $levels $value]}] y0 y1
                 set reached [list [list $a $y0 $y1] [list $b $y0 $y1]]
                 dict lappend spans $input [list $value [lindex [dict get $columns $a] 1] [lindex [dict get $columns $b] 1]]
             }
@@ -336,7 +427,7 @@ namespace eval flsl::route {
             }
         }
         set rank [dict create]
-        foreach name [dict keys $levels] {dict set rank $name [dict size $rank]}
+        foreach name [concat [dict keys $levels] pin] {dict set rank $name [dict size $rank]}
         dict for {input list} $spans {
             dict set result $input links [merge $list $rank]
         }

@@ -382,6 +382,116 @@ test route-6.3 {no free pad candidate} -body {
     flsl::route::links $columns [route_test::levels gap bottom] {A {{0 3} {0 4}} B {{0 5}}} $obstacles
 } -returnCodes error -result {no poly route: arc of A from column {0 4} to column {0 7} could not be placed, search ended after 3 nodes}
 
+# PAD SPACING
+# A has a column at x = 0.5 and one at 3.0 um, B one column a given gap
+# right of A's first.
+namespace eval route_test {
+    proc spaced {space gap {order {}}} {
+        set columns [list {A a0 0.5 0.065 0.875 1.535} {A a1 3.0 0.065 0.875 1.535} \
+            [list B b0 [expr {0.5 + $gap}] 0.065 0.875 1.535]]
+        set pads [dict create A {a0 a1} B b0]
+        if {$order eq "reversed"} {set pads [dict create B b0 A {a1 a0}]}
+        set result [flsl::route::links $columns [levels bottom gap] $pads {} [dict create pad_space $space]]
+        return [list [dict get $result A pad] [dict get $result B pad]]
+    }
+}
+
+test route-6.4 {pads of two inputs exactly the pad spacing apart} -body {
+    route_test::spaced 0.96 0.96
+} -result {a0 b0}
+
+test route-6.5 {pads of two inputs 0.005 um closer than the pad spacing} -body {
+    route_test::spaced 0.96 0.955
+} -result {a1 b0}
+
+test route-6.6 {the same pads with the inputs and candidates given in the other order} -body {
+    list [route_test::spaced 0.96 0.96 reversed] [route_test::spaced 0.96 0.955 reversed]
+} -result {{a1 b0} {a1 b0}}
+
+test route-6.7 {no pad spacing} -body {
+    route_test::spaced 0 0.5
+} -result {a0 b0}
+
+test route-6.8 {a negative pad spacing} -body {
+    route_test::spaced -0.1 0.96
+} -returnCodes error -result {option pad_space must not be negative}
+
+# PIN ARCS AND METAL1 ON THE PIN TRACK
+# B's first column reaches above the only level, so A's two columns on
+# either side of it can be joined only through their pads and the pin track.
+# B's pad goes on its second column, 1.5 um right of A's last.
+namespace eval route_test {
+    proc interleaved {options} {
+        set columns {{A a0 0.5 0.065 0.875 1.535} {B b0 1.5 0.065 0.875 3.6} {A a1 2.5 0.065 0.875 1.535} {B b1 4.0 0.065 0.875 1.535}}
+        return [flsl::route::links $columns [levels top] {A {a0 a1} B {b0 b1}} {} $options]
+    }
+}
+
+test route-6.9 {without pin arcs the interleaved case finds no route} -body {
+    route_test::interleaved {}
+} -returnCodes error -match glob -result {no poly route: *}
+
+test route-6.10 {with pin arcs A is joined by pads on both columns} -body {
+    set result [route_test::interleaved {pin_arcs 1}]
+    list [dict get $result A links] [dict get $result A extents] [dict get $result B pad]
+} -result {{{pin 0.5 2.5}} {a0 {0.875 3.09} a1 {0.875 3.09}} b1}
+
+test route-6.11 {a pin arc keeps half the pad spacing from the other input's pad, and 0.005 um more fails} -body {
+    list [catch {route_test::interleaved {pin_arcs 1 pad_space 1.5}}] [catch {route_test::interleaved {pin_arcs 1 pad_space 1.505}}]
+} -result {0 1}
+
+test route-6.12 {a pad exactly M1.b from another net's Metal1 on the pin track} -body {
+    set columns {{A a0 0.5 0.065 0.875 1.535} {A a1 1.5 0.065 0.875 1.535}}
+    set obstacles [list {metal 0.81 2.835 0.97 3.78 VDD}]
+    dict get [flsl::route::links $columns [route_test::levels gap] {A {a0 a1}} $obstacles] A pad
+} -result {a0}
+
+test route-6.13 {the same Metal1 0.005 um closer takes the other pad} -body {
+    set columns {{A a0 0.5 0.065 0.875 1.535} {A a1 1.5 0.065 0.875 1.535}}
+    set obstacles [list {metal 0.805 2.835 0.965 3.78 VDD}]
+    dict get [flsl::route::links $columns [route_test::levels gap] {A {a0 a1}} $obstacles] A pad
+} -result {a1}
+
+test route-6.14 {Metal1 of the input's own net is no obstacle} -body {
+    set columns {{A a0 0.5 0.065 0.875 1.535} {A a1 1.5 0.065 0.875 1.535}}
+    set obstacles [list {metal 0.5 2.835 0.9 3.045 A}]
+    dict get [flsl::route::links $columns [route_test::levels gap] {A {a0 a1}} $obstacles] A pad
+} -result {a0}
+
+test route-6.15 {a pin arc option that is not 0 or 1} -body {
+    route_test::interleaved {pin_arcs yes}
+} -returnCodes error -result {option pin_arcs must be 0 or 1, not "yes"}
+
+# LEVEL ORDER BY NESTING
+# With ranks, an arc over the columns of k other inputs tries the levels k
+# steps out first.
+namespace eval route_test {
+    # A joins a0 and a1 with nothing between, and a1 and a2 over B's column,
+    # whose pad keeps A's second arc off the level high.
+    proc nested {options} {
+        set columns {{A a0 0.5 0.065 0.875 1.535} {A a1 1.5 0.065 0.875 1.535} {B b0 2.5 0.065 0.875 1.535}
+            {A a2 3.5 0.065 0.875 1.535}}
+        set result [flsl::route::links $columns [levels top high gap] {A a0 B b0} {} $options]
+        return [dict get $result A links]
+    }
+}
+
+test route-6.16 {an arc over no other input takes the innermost level first} -body {
+    route_test::nested {ranks {gap 0 high 1 top 2}}
+} -result {{gap 0.5 1.5} {top 1.5 3.5}}
+
+test route-6.17 {the same columns without ranks take the levels in the order given} -body {
+    route_test::nested {}
+} -result {{top 0.5 3.5}}
+
+test route-6.18 {ranks that name no level} -body {
+    route_test::nested {ranks {gap 0 middle 1}}
+} -returnCodes error -result {option ranks names no link level middle}
+
+test route-6.19 {a rank that is no count} -body {
+    route_test::nested {ranks {gap 0 high one}}
+} -returnCodes error -result {rank of level high must be a count, not "one"}
+
 # LEVEL CHOICE AND FORBIDDEN ZONES
 namespace eval route_test {
     proc single {levels {options {}}} {
@@ -516,7 +626,7 @@ test route-10.6 {a column id given twice} -body {
 
 test route-10.7 {an unknown option} -body {
     flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {} {gat_c 0.18}
-} -returnCodes error -result {unknown option gat_c, expected one of gat_b, gat_d, pad, limit, forbid}
+} -returnCodes error -result {unknown option gat_c, expected one of gat_b, gat_d, pad, limit, forbid, pad_space, pin_arcs, m1_b, ranks}
 
 test route-10.8 {a node limit that is no count} -body {
     flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {} {limit 1e3}
@@ -528,7 +638,7 @@ test route-10.9 {a forbid entry at an unknown level} -body {
 
 test route-10.10 {an obstacle on an unknown layer} -body {
     flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {{metal1 0 0 1 1 VSS}}
-} -returnCodes error -result {obstacle layer must be poly or activ, not metal1}
+} -returnCodes error -result {obstacle layer must be poly, activ or metal, not metal1}
 
 test route-10.11 {a level that runs downwards} -body {
     flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} {{low 0.66 0.53}} {A a0} {}

@@ -2,7 +2,7 @@
 
 GULLS is a library of feedforward leakage-suppression logic (FLSL) standard cells for IHP SG13G2, meant for always-on domains that sit idle most of the time. Every cell is two CMOS gates side by side. The direct rail computes Y from the true inputs and the inverted rail computes Y_N from the complement inputs, which carry the suffix _N. Each rail has an NMOS header network between VDD and its pull-up (node N_HD or N_HI) and a PMOS footer network between its pull-down and VSS (node N_LD or N_LI). The headers and footers are gated by the opposite rail's inputs, so in a steady state the off path of each rail is held in super-cutoff to suppress its leakage.
 
-The devices are sg13_lv_nmos and sg13_lv_pmos with L = 0.13 um. The cells are placed in the kit's 3.78 um CoreSite rows, or two of them for the double-height cells, and abut sg13g2_stdcell, so a block can use the kit's flip-flops, clock inverters and fill beside them.
+The devices are sg13_lv_nmos and sg13_lv_pmos, with a width and a channel length for each device role in `cells/sizing.tcl`. The cells are placed in the kit's 3.78 um CoreSite rows, or two of them for the double-height cells, and abut sg13g2_stdcell, so a block can use the kit's flip-flops, clock inverters and fill beside them.
 
 ## Set-up
 
