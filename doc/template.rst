@@ -236,7 +236,39 @@ functional devices over 0.30    flsl_inv_1, flsl_nand2_1 and flsl_nor2_1; the
 um                              double-height cells refuse them
 ==============================  ===================================================
 
-RUNS_PLACEHOLDER
+The table rests on the tests in ``tests/layout.test`` (the least sizes, W_NH = W_PF = 1.2 and
+2.4 um at L_NH = 1.0 um in every cell, every width 2.4 um and every length 1.0 um in the one-row
+cells) and on a plan-check sweep outside the test suite (``flsl::layout`` in plain tclsh, 9 header
+widths from 0.15 to 2.4 um, 5 footer widths, L_NH 0.13, 0.5 and 1.0 um and L_PF 0.13 and 1.0 um).
+In the one-row gates the sweep also took three functional sets (0.15/0.15 um at 0.13 um, W_NL
+0.6 and W_PL 0.35 um at 0.13 and 0.5 um, every width 2.4 um at 1.0 um), 810 points each, and
+flsl_nand2_1 and flsl_nor2_1 laid out at all of them. In the double-height cells it took the
+functional sets 0.15/0.15 um at 0.13 um and 0.30/0.30 um at 1.0 um, 540 points each, with the
+result that both cells laid out at every point.
+
+``signoff run signoff/flsl.toml --only drc,lvs,abutment,lef`` passed on all five cells, built with
+their LEFs in a scratch copy of the repository, at these sizes (every size not named as committed):
+
+=============================================================  ==============================
+Sizes                                                          Areas (um2), inv / nand2 /
+                                                               nor2 / aoi21 / oai21
+=============================================================  ==============================
+W_NH = W_PF = 1.2 um, L_NH = 1.0 um                            81.6 / 136.1 / 136.1 / 388.3
+                                                               / 388.3
+W_NH = W_PF = 2.4 um, L_NH = 1.0 um, W_NL = W_PL = 0.30 um     137.9 / 243.1 / 244.9 / 736.7
+                                                               / 736.7
+W_NH = W_PF = 0.35 um (two fingers of 0.175 um), L_NH = 0.5    59.9 / 94.3 / 96.2 / 257.6 /
+um, L_PF = 1.0 um                                              257.6
+W_NH = W_PF = 0.895 um (fingers of 0.30, 0.30 and 0.295 um),   49.0 / 70.8 / 72.6 / 185.1 /
+drc, lvs and abutment only                                     185.1
+=============================================================  ==============================
+
+The same checks passed on the three one-row cells at W_NL = 2.4 um, L_NL = 1.0 um, W_PL = 0.6 um,
+L_PL = 0.5 um, W_NH = 0.6 um and W_PF = 2.4 um (inverter 143.3, nand2 248.6 and nor2 250.4 um2).
+At 0.895 um the contact between the 0.30 and the 0.295 um finger first had no Activ pad, and
+Magic's DRC on the kit's tech file reported Cnt.c and Act.c there in flsl_inv_1. Such a contact
+now takes the narrower finger's pad and its gates keep Gat.d from it, and the run above is of
+that version.
 
 Limits of this version
 ----------------------
