@@ -238,8 +238,9 @@ um                              double-height cells refuse them
 
 The table rests on the tests in ``tests/layout.test`` (the least sizes, W_NH = W_PF = 1.2 and
 2.4 um at L_NH = 1.0 um in every cell, every width 2.4 um and every length 1.0 um in the one-row
-cells) and on a plan-check sweep outside the test suite (``flsl::layout`` in plain tclsh, 9 header
-widths from 0.15 to 2.4 um, 5 footer widths, L_NH 0.13, 0.5 and 1.0 um and L_PF 0.13 and 1.0 um).
+cells) and on a plan-check sweep outside the test suite (``tclsh scripts/plan_sweep.tcl CELL
+SETS``, which runs ``flsl::layout`` over 9 header widths from 0.15 to 2.4 um, 5 footer widths,
+L_NH 0.13, 0.5 and 1.0 um and L_PF 0.13 and 1.0 um for each functional set).
 In the one-row gates the sweep also took three functional sets (0.15/0.15 um at 0.13 um, W_NL
 0.6 and W_PL 0.35 um at 0.13 and 0.5 um, every width 2.4 um at 1.0 um), 810 points each, and
 flsl_nand2_1 and flsl_nor2_1 laid out at all of them. In the double-height cells it took the
