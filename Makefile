@@ -7,7 +7,7 @@ BUILD    := build
 
 LAYOUT_DEPS := layout/flsl.tcl layout/route.tcl tech/template.tcl cells/sizing.tcl scripts/circuit.tcl scripts/psd_bands.py scripts/lefclean.tcl
 
-.PHONY: all schematics layout update-lef test clean
+.PHONY: all schematics layout update-lef test clean study
 .DELETE_ON_ERROR:
 
 all: schematics layout block
@@ -39,3 +39,10 @@ clean:
 	rm -rf $(BUILD)
 
 include flow/block.mk
+
+# Sizing study, outside CI: one ngspice thread and one run folder a job.
+STUDY_WORKERS ?= 6
+study:
+	tclsh study/study.tcl vopt $(STUDY_WORKERS)
+	tclsh study/study.tcl widths $(STUDY_WORKERS)
+	tclsh study/study.tcl map $(STUDY_WORKERS)
