@@ -74,8 +74,6 @@ namespace eval chain {
     proc Check {config} {
         variable keys
         variable kinds
-        variable known
-        variable methods
 
         foreach key $keys {
             if {![dict exists $config $key]} {
@@ -106,6 +104,13 @@ namespace eval chain {
                 error "unknown chain measure \"$kind\", expected one of: [join $kinds {, }]"
             }
         }
+        check_options $options
+    }
+
+    proc check_options {options} {
+        variable known
+        variable methods
+
         set names {}
         foreach word $options {
             if {![regexp {^([A-Za-z0-9_]+)=(\S+)$} $word -> name value]} {
@@ -259,15 +264,16 @@ namespace eval chain {
         close $channel
 
         # NGSPICE
-        # ngspice reads .spiceinit from its working directory, so the run
-        # changes into the run folder and back.
+        # ngspice reads .spiceinit from SPICE_USERINIT_DIR before its working
+        # directory, and signoff sets that variable for its own benches, so
+        # the run names its folder there as well as changing into it.
         set log [file join $directory $name.log]
         set here [pwd]
         cd $directory
         try {
             set status [catch {
                 exec env PDK_ROOT=$::env(PDK_ROOT) PDK=$kit OMP_NUM_THREADS=1 \
-                    {*}$program -b $name.cir >& $log
+                    SPICE_USERINIT_DIR=[pwd] {*}$program -b $name.cir >& $log
             } message options]
         } finally {
             cd $here

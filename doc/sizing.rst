@@ -1,0 +1,243 @@
+Sizing
+======
+
+Chain bench
+-----------
+
+The chain bench ``bench/chain.tcl`` measures one central cell in a chain of its own kind, on the
+netlists that ``signoff extract signoff/flsl.toml`` writes to ``build/extracted``. The chain has
+20 measured stages and one more at the end, so that the last measured stage is loaded like the
+others. The Y and Y_N of stage n drive the switching input of stage n + 1 and its complement.
+Ideal sources hold the other inputs of every stage in the cell's weakest input state, and every
+output pair drives FLSL loads up to the fanout limit (3 by default, counting the next stage).
+
+Weakest input states
+~~~~~~~~~~~~~~~~~~~~
+
+For a switching input and a state of the held inputs, we count the devices in series that carry
+each of the four output edges. Y falls through the direct pull-down and the direct footer, and
+rises through the direct pull-up and the direct header. Y_N rises through the inverted pull-up and
+the inverted header, and falls through the inverted pull-down and footer. Devices in parallel that
+conduct together count as one over the sum of their inverse counts, so two single devices count
+as 0.5. A state must switch all eight networks, and the weakest state has the highest sum. Ties
+go to the input named first in ``cells/CELL.tcl``, then to the first held state in a binary
+count with the first held input as the high bit. The switching input of each cell is chosen by
+the same rule.
+
+============  =========  ===========  ========  ========  =========  =========  ===
+Cell          Switching  Held         Y falls   Y rises   Y_N rises  Y_N falls  Sum
+============  =========  ===========  ========  ========  =========  =========  ===
+flsl_inv_1    A                       1 + 1     1 + 1     1 + 1      1 + 1      8
+flsl_nand2_1  A          B = 1        2 + 2     1 + 1     2 + 2      1 + 1      12
+flsl_nor2_1   A          B = 0        1 + 1     2 + 2     1 + 1      2 + 2      12
+flsl_aoi21_1  A1         A2 = 1,      2 + 2     2 + 2     2 + 2      2 + 2      16
+                         B1 = 0
+flsl_oai21_1  A1         A2 = 0,      2 + 2     2 + 2     2 + 2      2 + 2      16
+                         B1 = 1
+============  =========  ===========  ========  ========  =========  =========  ===
+
+Each pair is the functional network first and the header or footer second. The table is written
+in the bench, and tests chainbench-2.1 to 2.5 derive it again from the circuit files. In
+flsl_nand2_1 and flsl_nor2_1, A and B tie at 12, and in the double-height cells A1 and A2 tie at
+16, so the first input is taken. B1 reaches only 12 in either cell.
+
+Loads
+~~~~~
+
+The loads are instances of the heaviest input pair of the library, the pair whose devices have the
+largest gate area (the sum of W x L over the devices that the pin and its complement gate in the
+extracted netlist). At the committed sizes every input pair of the five cells gates the same
+0.234 um2, a functional NMOS and PMOS and a header and a footer on each pin. The wiring
+capacitance of the pair in the same netlist then decides. That is B of flsl_nor2_1, with 3.68 fF
+on B and B_N, ahead of A1 of flsl_aoi21_1 and flsl_oai21_1 with 3.52 fF. The load's other input
+is held in the state that the rule above picks for B (A low, A_N high), so every load switches
+with the chain. At fanout 3 each output pair drives two loads besides the next stage, and the
+end stage carries the same two loads.
+
+Stimulus and time step
+~~~~~~~~~~~~~~~~~~~~~~
+
+Ideal sources drive the first stage. A short run of four stages and the end stage, with the same
+loads, first estimates the stage delay as half the time from stage 2 to stage 4 passing VDD/2,
+which is the mean of a falling and a rising stage. That run is repeated ten times longer, at most
+three times, until stage 4 has switched. The chain run then takes its settings from this delay.
+
+=================  ==================================================================
+Setting            Value
+=================  ==================================================================
+Maximum step       stage delay / 30
+Start              DC operating point, then 300 maximum steps to the rising edge
+Input edges        rail to rail in 0.1 stage delay, rising first and falling second
+Hold               3 chain delays after each edge, a chain delay being 21 stage delays
+Simulator options  ``[spice] options`` of ``signoff/flsl.toml``, one ngspice thread
+=================  ==================================================================
+
+Settle test
+~~~~~~~~~~~
+
+The levels count as settled when the last 200 samples of Y and of Y_N at stage 20 lie within
+0.1 % of VDD of each other. This is tested before the rising edge, before the falling edge and at
+the end of the run. If any window fails, the run is repeated with both holds doubled, at most
+three times, and a chain that has still not settled fails with an error that names the windows.
+Every run of the table below settled in its first run.
+
+With these values the stage delays hold still. On the inverter chain at tt 0.30 V 25 C, ten times
+lower abstol and chgtol moved none of the 44 stage delays (stages 5 to 15, both rails, both
+edges) by more than 0.07 %, and a ten times smaller maximum step moved none by more than 0.31 %.
+T_f and T_r moved by 0.1 % at most. Tests chainbench-10.4 and 10.5 hold all of these within 1 %.
+
+Figures
+~~~~~~~
+
+The bench prints its figures as ``name = number`` lines.
+
+==========  =========================================================================
+Figure      Meaning
+==========  =========================================================================
+low_end     settled low level at stage 20 over VDD, the higher of Y and Y_N
+high_end    settled high level at stage 20 over VDD, the lower of Y and Y_N
+low_mid     the same low level at stage 10
+high_mid    the same high level at stage 10
+regen_low   low_mid - low_end, at least 0 where the low level holds along the chain
+regen_high  high_end - high_mid, at least 0 where the high level holds
+tpd_fall    mean VDD/2 stage delay in s of the falling outputs, stages 5 to 15, both
+            rails and both edges
+tpd_rise    the same for the rising outputs
+t_f         the paper's T_f at stage 10 in s
+t_r         the paper's T_r at stage 10 in s
+t_delay     the mean of t_f and t_r
+settled     1 when the settle test passed
+==========  =========================================================================
+
+T_f runs from the input I[n] of stage 10 crossing its own N_LD[n] to the output Q[n] crossing
+N_HD[n+1] of the next stage, on the edge where I[n] rises. T_r is its mirror on the inverted
+rail, from I_N[n] crossing N_LI[n] to Q_N[n] crossing N_HI[n+1]. The crossings are where the two
+sampled waveforms meet, by straight lines between samples. ``bench/paper_delay.py`` reads T_f
+again from the same waveform file with its own parabolic interpolation, and test chainbench-10.6
+holds the two within 2 %. On the inverter chain at tt they differ by 0.03 %.
+
+Where a chain loses swing, a falling stage can pass VDD/2 before its slowly rising input does,
+and tpd_fall turns negative. This is the case at ss for every cell below. T_f and T_r stay
+defined there, because they follow the internal nodes.
+
+``chainbench::run`` takes a dictionary of the cell, the netlist folder or files, the process
+section or a model header, vdd, temp, stages, fanout, the run folder and the simulator options,
+and returns the figures. ``chainbench::leakage`` returns the power drawn from VDD by one cell
+alone, its pin pair held at the settled levels of stage 20 in each of its two states, from one
+operating point run, with both states and their mean. With t_delay it gives the paper's
+leakage-delay product.
+
+Sign-off
+~~~~~~~~
+
+Run by signoff, ``tclsh bench/chain.tcl CELL`` builds its decks from ``$SIGNOFF_HEADER`` (models
+and temperature) and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``. signoff writes into
+``$SIGNOFF_NETLIST`` only the cells that a bench lists, and the loads come from another cell, so
+a bench must list all five. The rows meant for the benches bound low_end at 0.30 at most,
+high_end at 0.70 at least, and regen_low and regen_high at 0 at least.
+
+The benches are not in ``signoff/flsl.toml`` on main yet. The ten chain runs of the table below
+took 818 s of sign-off time on this 8-core machine, which does not fit beside the rest of CI on two
+cores, and the regen rows fail at tt by less than the settle band (below), so their bound needs
+the band as a slack first. Both are on ``signoff/pending`` (gulls:bench:chain).
+
+Figures at the committed sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures were printed by ``signoff run signoff/flsl.toml --only spec`` after
+``make -j4 all`` and ``signoff extract signoff/flsl.toml``, in a working copy whose
+``signoff/flsl.toml`` held one ``[[bench]]`` a cell and the rows above. Levels are fractions of VDD and
+times are in us. CPU is the analysis time in s that ngspice reports for the estimate and chain runs of a
+bench together. The ten runs shared the machine with other jobs, so chains of the same size took
+from 231 to 456 s.
+
+============  ======  =======  ========  =======  ========  ========  ========  ======  ======  =======  ===
+Cell          Corner  low_end  high_end  low_mid  high_mid  tpd_fall  tpd_rise  t_f     t_r     t_delay  CPU
+============  ======  =======  ========  =======  ========  ========  ========  ======  ======  =======  ===
+flsl_inv_1    tt      0.0102   0.9441    0.0101   0.9441    98.8      575.1     283.7   243.5   263.6    368
+              ss      0.0383   0.6164    0.0384   0.6353    -11627    30031     5527    4591    5059     339
+flsl_nand2_1  tt      0.0219   0.9030    0.0218   0.9030    108.1     725.6     337.7   292.7   315.2    416
+              ss      0.0731   0.5970    0.0729   0.6116    -17183    39106     4029    3356    3692     401
+flsl_nor2_1   tt      0.0221   0.9027    0.0220   0.9027    97.2      720.9     309.6   285.9   297.8    424
+              ss      0.0739   0.5962    0.0737   0.6106    -17619    39035     3148    2888    3018     400
+flsl_aoi21_1  tt      0.0280   0.8868    0.0279   0.8869    115.7     940.2     370.4   368.1   369.3    456
+              ss      0.1019   0.5888    0.1016   0.6008    -24737    51343     819.0   1223    1021     435
+flsl_oai21_1  tt      0.0278   0.8867    0.0277   0.8867    115.7     939.6     385.7   353.0   369.4    256
+              ss      0.1013   0.5886    0.1010   0.6006    -24733    51325     1302    759.5   1031     231
+============  ======  =======  ========  =======  ========  ========  ========  ======  ======  =======  ===
+
+The tt corner is 0.30 V and the ss corner 0.27 V, both at 25 C. Every ss chain loses its high
+level along the chain (regen_high from -0.012 to -0.019) and ends below 0.70 of VDD, so the
+high_end and regen_high rows fail there. At ss the low level also rises along the chain
+(regen_low down to -2.5e-4), except in flsl_inv_1. At tt both margins are negative by at most
+5.3e-5 of VDD (16 uV), well inside the settle band, so every regen row would fail at tt as well.
+
+Limits
+------
+
+The limits are fixed in ``study/limits.tcl`` before any sweep and are not moved during or after
+the study.
+
+=====================  ===================================================================
+Limit                  Value
+=====================  ===================================================================
+T_lim                  0 C, the temperature down to which an accepted point regenerates
+fanout limit           3 FLSL inputs on every stage output, the next stage counted
+regeneration           both levels of the last measured stage at least 20 % of VDD away from
+                       VDD/2, and neither worse than at the middle stage (by more than 0.1 %
+                       of VDD)
+acceptance corner      ss at 0.9 times the candidate supply and T_lim
+chain                  20 measured stages, every cell in its weakest input state
+=====================  ===================================================================
+
+A supply or size point is accepted only if the chains of all five central cells regenerate at
+the acceptance corner. The levels for acceptance come from an operating point of the whole
+chain in both input states (``study/job.tcl levels``), which starts from the ideal levels of
+every stage; the transient chain bench gives the delays and the settled levels at the typical
+corner.
+
+Size points
+-----------
+
+Every size point is built in a worker tree of its own under ``build/study/points``: the sources
+are copied, ``cells/sizing.tcl`` is written for the point, ``make schematics layout`` draws the
+cells and ``signoff extract signoff/flsl.toml`` writes their netlists (``study/point.tcl``). A
+point takes about 13 s to build. Jobs run in their own processes, six at a time by default
+(``study/pool.tcl``), each ngspice run with one thread in a run folder of its own under
+``build/study/runs``.
+
+Step 1, V_opt
+-------------
+
+The first point has the start widths and lengths of the functional devices, headers of
+0.60/0.50 um (W/L) and footers of 0.60/0.13 um, because the start sizes collapse at T_lim. The
+LDP is the mean static power of one inverter stage in its two settled states times T_delay of the
+inverter chain at tt and 25 C. The power should come from all sources, but
+``chainbench::leakage`` counts only the power drawn from VDD so far, without the gate current that
+the input sources supply.
+
+A sweep of step 1 was started with ``tclsh study/study.tcl vopt 6`` in a working copy of this
+tree. Its acceptance jobs (the chain operating points at ss, 0.9 times each supply and 0 C) had
+finished up to 0.70 V when the sweep was stopped. Read from their logs by the rule above, the
+first point regenerates in every cell from 0.20 to 0.40 V, and from 0.45 V on flsl_oai21_1's low
+level ends above 30 % of VDD.
+
+==========  ==================  ====================  ========
+Supply (V)  worst low, cell     lowest high (of VDD)  accepted
+==========  ==================  ====================  ========
+0.20        0.166, oai21        0.956                 yes
+0.25        0.176, oai21        0.968                 yes
+0.30        0.199, oai21        0.967                 yes
+0.35        0.231, oai21        0.962                 yes
+0.40        0.266, oai21        0.955                 yes
+0.45        0.302, oai21        0.945                 no
+0.50        0.335, oai21        0.933                 no
+0.60        0.388, oai21        0.895                 no
+0.70        0.416, oai21        0.832                 no
+==========  ==================  ====================  ========
+
+The chain runs of the same sweep took 520 to 585 s of ngspice analysis time each at 0.20 to 0.50
+V, and runs that did not settle in their first window were repeated (some chains at higher
+supplies ran over 50 minutes), so the sweep was stopped before its chain runs had finished, and no
+LDP or V_opt is given here yet. Steps 2
+and 3 (``tclsh study/study.tcl widths`` and ``map``) are written and have not been run.

@@ -1,0 +1,3 @@
+cell tie
+inputs B A
+pulldown {series A B}

@@ -1,0 +1,3 @@
+cell weakest
+inputs C A B
+pulldown {parallel C {series A B}}

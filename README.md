@@ -46,6 +46,8 @@ bash .ci/run                     # the CI run
 | `verilog/` | cell models |
 | `blocks/` | structural test block `celltest` |
 | `flow/` | OpenROAD place-and-route script and the DEF-to-GDS merge |
+| `bench/` | chain bench of the central cells on extracted netlists, and an independent reading of its paper's delay |
+| `study/` | sizing study: size-point builds, chain levels and T_min jobs, the three steps (`make study`), results in `study/results` |
 | `signoff/` | `flsl.toml` and `pending` |
 | `tests/` | tcltest suite, with inputs written here in `tests/cases`, files taken from elsewhere in `tests/fixtures` and the planted-fault patches in `tests/faults` |
 | `doc/` | design notes |
