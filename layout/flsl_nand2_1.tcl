@@ -18,14 +18,6 @@ flsl::build flsl_nand2_1 {
     links {A top B bottom A_N low B_N gap}
     pads {B {0 1} B_N {1 1} A_N {3 1} A {5 0}}
     fingered {
-        groups {
-            {PD_D PU_D}
-            {F_D}
-            {H_D}
-            {{PD_I mid_upper flip} {PU_I flip}}
-            {{H_I flip}}
-            {F_I}
-        }
         targets {
             {1 p 4} top
             {2 n 0} bottom

@@ -24,14 +24,6 @@ flsl::build flsl_nor2_1 {
     pads {B {0 1} A {4 0} A_N {2 0} B_N {{2 1} {3 1}}}
     gaps {2 0.42}
     fingered {
-        groups {
-            {{PD_D mid_upper} PU_D}
-            {{H_D flip}}
-            {F_D}
-            {PD_I PU_I}
-            {F_I}
-            {H_I}
-        }
         targets {
             {1 n 4} under
             {2 p 2} top
