@@ -42,6 +42,5 @@ W_PF   0.30        L_PF    0.13        PMOS footers
 =====  ==========  ======  ==========  ===========================
 
 The sizing study will change these sizes, and every cell is then regenerated from its plan. A
-device wider than 0.30 um is drawn as parallel fingers. Every cell has an arrangement for
-headers and footers drawn that way, and the double-height cells have none yet for functional
-devices (Row template and inner arrangement, section Device sizes).
+device wider than 0.30 um is drawn as parallel fingers, and every cell has an arrangement for
+all its devices drawn that way (Row template and inner arrangement, section Device sizes).

@@ -204,8 +204,10 @@ the same gate orders as their first arrangement, and differ in three ways.
   group's order must follow it. The generator turns groups (``turn``, the strip reversed with
   the plan's contact and column numbers kept) in every combination, fewest turned groups first,
   until the row routes. In a double-height row the combination must also draw without rule
-  problems before its crossings are placed, and the turns are then fixed for the crossing
-  search.
+  problems before its crossings are placed, with each space that will hold crossings drawn
+  1.22 um wide between the end contacts of its groups (the outer edges of both crossing pads
+  with Gat.b on either side). The turns and the kind of route found with them are then fixed
+  for the crossing search.
 
 The router joins the columns of each input left to right, one arc between each pair of
 neighbours, and gives each arc a level. The levels are the six named above and ``over`` (3.07
@@ -220,6 +222,34 @@ search is a backtracking search with forward checking that takes the arc with th
 left first, tries the levels nearest the bands first for an arc that spans the columns of fewer
 other inputs, and gives up after 200000 tries. The plan's own check then judges the drawn cell.
 
+A row of a double-height cell is routed by a second search instead, a sweep that finds a route
+wherever one exists and otherwise shows that none does. The sweep decides each arc at its left
+column and each pad at each of its candidate columns in turn, left to right, tries the levels in
+the same order as the search above, and removes what a choice excludes from the arcs and pads
+still open. Every choice conflicts only with choices near it, so the decisions still to come
+depend only on the values left near the present column and on which pads are placed, and the
+sweep does not search again from such a state once it has failed there. It gives up after
+2000000 tries. In one layout with functional devices 2.4 um wide and 1.0 um long, the search
+above spent 120 s of CPU time reaching its 200000 tries on rows that have a route, which the
+sweep found in under a second each.
+
+In a group of copies the links of one boundary between two copies cross those of the next, so
+they take the two sides of the bands in turn. A space between two groups whose orders mirror
+each other is such a boundary too, and a space that holds crossings puts its links below the
+bands, which fixes the side of every link in the row. Where the row holds an even number of
+copies both in all and left of that space, every column of one of the two inputs at the ends of
+the strips lies under the two links of a boundary above the P band, and that input has no place
+for its pad, with pin arcs or without. Pads that keep two Metal2 pitches apart and Gat.b from
+the links above the P band can leave an input without a place in shorter rows as well. A row
+that routes neither with poly links nor with pin arcs takes a tail for one input, a column that
+gates nothing and holds only that input's pad, 0.30 um right of the last group's last contact
+(at least 0.39 um right of a riser there), joined by a link like any other column. The inputs
+are tried in turn.
+
+A wire sized for pin access may run over a crossing's pad or riser, and the crossing search then
+moves the crossing clear of it. The top wire of a group of copies can only lie at the group's end
+beside such a space, because it runs 0.11 um above the P band contacts of other nets.
+
 Where two pin bars come within M1.b of each other, or a pin bar meets another net's Metal1 on
 the pin track, the one-row generator moves the group of the bar's first pad to the right (by the
 shortfall between two bars, by 0.05 um otherwise) and lays the cell out again, for 20 rounds at
@@ -232,8 +262,8 @@ functional devices up to        all five
 0.30 um, headers and footers
 0.15 to 2.4 um, lengths 0.13
 to 1.0 um
-functional devices over 0.30    flsl_inv_1, flsl_nand2_1 and flsl_nor2_1; the
-um                              double-height cells refuse them
+functional devices over 0.30    all five
+um
 ==============================  ===================================================
 
 The table rests on the tests in ``tests/layout.test`` (the least sizes, W_NH = W_PF = 1.2 and
@@ -246,6 +276,13 @@ In the one-row gates the sweep also took three functional sets (0.15/0.15 um at 
 flsl_nand2_1 and flsl_nor2_1 laid out at all of them. In the double-height cells it took the
 functional sets 0.15/0.15 um at 0.13 um and 0.30/0.30 um at 1.0 um, 540 points each, with the
 result that both cells laid out at every point.
+
+The double-height cells draw functional fingers as well. ``tests/layout.test`` lays out every
+plan at every width 2.4 um and every length 1.0 um and at W_NL = W_PL = 0.35 um, and
+``tclsh scripts/plan_sweep.tcl CELL "0.35 0.35 0.13 0.13 0.6 0.35 0.13 0.5 2.4 2.4 1.0 1.0"``
+took three functional sets through both double-height cells (0.35/0.35 um at 0.13 um, W_NL 0.6
+and W_PL 0.35 um at 0.13 and 0.5 um, every width 2.4 um at 1.0 um), 810 points each. Both cells
+laid out at every point, in 4744 s of CPU time for flsl_aoi21_1 and 4766 s for flsl_oai21_1.
 
 ``signoff run signoff/flsl.toml --only drc,lvs,abutment,lef`` passed on all five cells, built with
 their LEFs in a scratch copy of the repository, at these sizes (every size not named as committed):
@@ -262,7 +299,13 @@ W_NH = W_PF = 0.35 um (two fingers of 0.175 um), L_NH = 0.5    59.9 / 94.3 / 96.
 um, L_PF = 1.0 um                                              257.6
 W_NH = W_PF = 0.895 um (fingers of 0.30, 0.30 and 0.295 um),   49.0 / 70.8 / 72.6 / 185.1 /
 drc, lvs and abutment only                                     185.1
+W_NL = W_PL = 2.4 um, L_NL = L_PL = 1.0 um, W_NH = W_PF = 1.2   161.5 / 293.9 / 295.8 / 569.7
+um, L_NH = 1.0 um                                              / 569.7
 =============================================================  ==============================
+
+Since the sweep routes the double-height cells, the first four runs were repeated on this
+version, with the same areas. At the last sizes each row of flsl_aoi21_1 and flsl_oai21_1
+takes a tail.
 
 The same checks passed on the three one-row cells at W_NL = 2.4 um, L_NL = 1.0 um, W_PL = 0.6 um,
 L_PL = 0.5 um, W_NH = 0.6 um and W_PF = 2.4 um (inverter 143.3, nand2 248.6 and nor2 250.4 um2).
@@ -276,12 +319,12 @@ Limits of this version
 
 - The N band holds a finger up to 0.385 um, where its Activ reaches 1.44 (NW.d); the generator
   refuses a wider one if the finger width is raised.
-- The double-height cells have no arrangement for functional devices drawn as fingers
-  (W_NL or W_PL over 0.30 um). With the copies of a three-input functional group the router
-  found no route at every width 2.4 um and every length 1.0 um, at 0.60 um the Y contact that
-  rises to the top wire lay under N_HD's top track in some rows, and the crossing search then
-  moved the groups right round after round. The generator refuses these sizes with a message
-  that names the width.
+- A double-height cell at every width 2.4 um and every length 1.0 um took 14 to 19 s of CPU time
+  to lay out in plain tclsh, because both rows are routed again for every turn combination tried
+  and in every round of the crossing search.
+- The turn search judges a row with each space that will hold crossings drawn 1.22 um wide.
+  Whatever the crossings need beyond that is left to the crossing search, which does not turn
+  the groups again.
 - In the group arrangement a cell with three or more inputs does not fit. Each rail needs a loop
   on the bottom track for its header and on the top track for its footer, so the true and
   complement groups alternate along the cell, and three inputs with a column in three groups
@@ -320,6 +363,12 @@ groups share a gap. The generator takes the gaps left to right, each at the firs
 that the groups before it allow in both rows, and moves the groups after it right until the rule
 check finds no problem between a crossing and its neighbours, so the places follow the device
 sizes. A plan may also fix a crossing as ``{contact_index side}``.
+
+A crossing's own shapes are its poly, its poly contacts and the Metal1 that lies within a pad's
+reach of its contact, which are its pad and a riser. A track of its net that runs past the
+contact is not, so a problem on such a track moves nothing. A problem with a shape of the group
+after a crossing moves that group, and a crossing after a row's last group steps right of
+anything in that row, a tail included.
 
 =====================  =========================================  =========================
 Item                   Value (um)                                 Rule

@@ -591,6 +591,8 @@ namespace eval flsl {
     # second arrangement (fingered) for cells whose headers or footers are
     # drawn as more than one finger.
     variable riser_space 0.44
+    variable route_mode {}
+    variable turned_mode {}
 
     proc riser_of {cell group index risers} {
         if {![dict exists $risers $index]} {return {"" ""}}
@@ -634,6 +636,8 @@ namespace eval flsl {
     proc turned {cell plan networks devices roles {double 0}} {
         variable shapes
         variable labels
+        variable route_mode
+        variable turned_mode {}
         if {[plan_value $plan links] ne "auto"} {return 0}
         set count [llength [dict get $plan groups]]
         set combos {}
@@ -641,6 +645,19 @@ namespace eval flsl {
             set bits 0
             for {set m $mask} {$m} {set m [expr {$m & ($m - 1)}]} {incr bits}
             lappend combos [list $bits $mask]
+        }
+        if {$double} {
+            # each space that will hold crossings is drawn as wide as the
+            # crossing search makes it at least, over the least space of
+            # 0.39 um that the row leaves between two groups
+            set extra [expr {[zone_space] - 0.39}]
+            set gaps [plan_value $plan gaps]
+            foreach index [plan_value $plan zones] {
+                if {$index < 0 || $index + 1 >= $count} continue
+                set old [expr {[dict exists $gaps [expr {$index + 1}]] ? [dict get $gaps [expr {$index + 1}]] : 0.0}]
+                dict set gaps [expr {$index + 1}] [on_grid [expr {$old + $extra}]]
+            }
+            dict set plan gaps $gaps
         }
         set saved [list $shapes $labels]
         set first ""
@@ -655,8 +672,14 @@ namespace eval flsl {
                 # its crossings, which come later
                 set options [expr {$double ? {double 1} : {route_only 1}}]
                 if {![catch {row_once $cell $tried $networks $devices $roles $options} result options]} {
-                    if {!$double || [llength [concat [check] [check_access]]] == 0} {return $mask}
-                    if {$routed eq ""} {set routed $mask}
+                    if {!$double || [llength [concat [check] [check_access]]] == 0} {
+                        set turned_mode $route_mode
+                        return $mask
+                    }
+                    if {$routed eq ""} {
+                        set routed $mask
+                        set routed_mode $route_mode
+                    }
                     continue
                 }
                 if {![string match "*: no poly route*" $result]} {
@@ -667,8 +690,19 @@ namespace eval flsl {
         } finally {
             lassign $saved shapes labels
         }
-        if {$routed ne ""} {return $routed}
+        if {$routed ne ""} {
+            set turned_mode $routed_mode
+            return $routed
+        }
         error $first
+    }
+
+    # Least space between the end contacts of two groups that a gap of
+    # crossings takes: the outer edges of both crossing pads, with Gat.b
+    # on either side.
+    proc zone_space {} {
+        set pad [expr {$template::crossing_offset - $template::crossing_width / 2.0 + $template::cont_size + 2 * [template::rule Cnt.d]}]
+        return [expr {2 * ($pad + [template::rule Gat.b])}]
     }
 
     proc turn_groups {plan mask} {
@@ -702,9 +736,16 @@ namespace eval flsl {
         set lv [levels]
 
         set placed [place_row $cell $plan $networks $devices $roles]
-        set right [expr {[lindex [dict get [lindex $placed end] abs] end] + 0.26}]
-        if {[dict get [lindex $placed end] riser] eq "right"} {
-            set right [expr {max($right, [dict get [lindex $placed end] riser_x] + 0.26)}]
+        set last [lindex $placed end]
+        set right [expr {[lindex [dict get $last abs] end] + 0.26}]
+        if {[dict get $last riser] eq "right"} {
+            set right [expr {max($right, [dict get $last riser_x] + 0.26)}]
+        }
+        # a tail, where the route takes one, lies right of the last group's
+        # Activ and of its riser
+        set tail_x [on_grid [expr {[lindex [dict get $last abs] end] + 0.30}]]
+        if {[dict get $last riser] eq "right"} {
+            set tail_x [on_grid [expr {max($tail_x, [dict get $last riser_x] + 0.39)}]]
         }
 
         set nb [dict get $lv n_base]
@@ -874,17 +915,21 @@ namespace eval flsl {
 
         # a crossing's pad joins its net's top track, reached from the bottom
         # track by a riser where the net runs there only
+        variable shapes
+        set movable {}
         dict for {net xc} $crossings {
             lassign [dict get $lv top_track] t0 t1
             if {[dict exists $tracks [list top $net]]} {
                 dict lappend tracks [list top $net] $xc
             } elseif {[dict exists $tracks [list bottom $net]]} {
                 add metal1 [expr {$xc - 0.08}] [lindex [dict get $lv bottom_track] 0] [expr {$xc + 0.08}] $t1 $net
+                lappend movable [lindex $shapes end]
                 dict lappend tracks [list bottom $net] $xc
             } else {
                 error "$cell: $net reaches neither track of the row that its crossing joins"
             }
             add metal1 [expr {$xc - 0.13}] $t0 [expr {$xc + 0.13}] $t1 $net
+            lappend movable [lindex $shapes end]
         }
         # a top-track net that passes a footer whose VSS rises on the top
         # track runs on the pin track over that footer
@@ -929,9 +974,11 @@ namespace eval flsl {
                 add metal1 $x0 $y0 $x1 $y1 $net
             }
         }
+        # a wire is sized past a crossing's pad or riser, which the crossing
+        # search then moves clear of it
         foreach {track net x0 x1} $wires {
             lassign [dict get $lv [expr {$track eq "gap" ? "gap_wire" : $track}]] y0 y1
-            lassign [access_span $x0 $x1 $y0 $y1 $net] x0 x1
+            lassign [access_span $x0 $x1 $y0 $y1 $net $movable] x0 x1
             add metal1 $x0 $y0 $x1 $y1 $net
             set labels [linsert $labels 0 [list $net $x0 $y0 $x1 $y1]]
         }
@@ -947,9 +994,23 @@ namespace eval flsl {
             }
         }
         set auto [expr {$links eq "auto"}]
+        set tail ""
         if {$auto} {
-            set routed [route_row $cell $columns $pads $column_origin $lv [dict create forbid [zone_forbid $plan $placed]]]
+            set settings [dict create forbid [zone_forbid $plan $placed]]
+            if {$double} {
+                dict set settings tail [list $tail_x [llength $placed]]
+                if {[plan_value $plan route] ne ""} {dict set settings mode [plan_value $plan route]}
+            }
+            set routed [route_row $cell $columns $pads $column_origin $lv $settings]
             if {[dict exists $options route_only]} {return $routed}
+            variable route_mode
+            if {[dict exists $route_mode tail]} {
+                # the tail is a column of its input that gates nothing
+                set tail [dict get $route_mode tail]
+                lassign [dict get $lv pad_poly] p0 p1
+                dict lappend columns $tail [list $tail_x $p0 $p1 [llength $placed] 0 [list [list 0.065 $p0 $p1 $p0]]]
+                set right [expr {max($right, $tail_x + 0.26)}]
+            }
             set links {}
         }
         dict for {input cols} $columns {
@@ -1054,6 +1115,7 @@ namespace eval flsl {
             set base $shapes
             dict set cores $input [list $x0 $x1]
             lappend labels [list $input $x0 $b0 $x1 $b1]
+            if {$input eq $tail} {set right [expr {max($right, $x1 + 0.13)}]}
         }
         return $right
     }
@@ -1112,13 +1174,40 @@ namespace eval flsl {
         # two M2 pitches between pads of different inputs leave room for two
         # pin bars of two access points each
         set pad_space [expr {2 * $template::m2_pitch}]
-        # pin arcs only where poly alone finds no route
-        foreach pins {0 1} {
-            set failed [catch {route::links $entries $levels $candidates $obstacles \
-                [dict create pad [dict get $lv pad_poly] forbid $forbid pad_space $pad_space pin_arcs $pins ranks {gap 0 gaplow 0 low 1 high 1 bottom 2 over 2 top 3}]} result]
-            if {!$failed} {return $result}
+        set common [dict create pad [dict get $lv pad_poly] forbid $forbid pad_space $pad_space \
+            ranks {gap 0 gaplow 0 low 1 high 1 bottom 2 over 2 top 3}]
+
+        # pin arcs only where poly alone finds no route, and a tail only
+        # where neither does
+        variable route_mode
+        set modes {{pins 0} {pins 1}}
+        if {[dict exists $options tail]} {
+            dict set common search sweep
+            foreach input [lsort [dict keys $columns]] {lappend modes [list pins 0 tail $input]}
+            if {[dict exists $options mode] && [dict get $options mode] in $modes} {
+                set modes [linsert [lsearch -all -inline -exact -not $modes [dict get $options mode]] 0 [dict get $options mode]]
+            }
         }
-        error "$cell: $result"
+        set message ""
+        foreach mode $modes {
+            set tried $entries
+            set pads_of $candidates
+            set settings [dict merge $common [dict create pin_arcs [dict get $mode pins]]]
+            if {[dict exists $mode tail]} {
+                lassign [dict get $options tail] x group
+                set input [dict get $mode tail]
+                lassign [dict get $lv pad_poly] p0 p1
+                lappend tried [list $input [list $group 0] $x 0.065 $p0 $p1]
+                dict set pads_of $input [list [list $group 0]]
+            }
+            if {![catch {route::links $tried $levels $pads_of $obstacles $settings} result]} {
+                set route_mode $mode
+                return $result
+            }
+            if {![string match "no poly route*" $result]} {error "$cell: $result"}
+            if {$mode eq {pins 1}} {set message $result}
+        }
+        error "$cell: $message"
     }
 
     # RAILS AND TIES
@@ -1182,12 +1271,6 @@ namespace eval flsl {
     proc layout_double {cell plan map networks devices} {
         variable width
         variable height $template::double_height
-        # functional devices as fingers: no arrangement yet
-        foreach name {W_NL W_PL} {
-            if {[llength [circuit::fingers [set ::sizing::$name]]] > 1} {
-                error "$cell: $name = [set ::sizing::$name] um needs fingers, which a double-height cell has no arrangement for"
-            }
-        }
         set rows [plan_value $plan rows]
         foreach key [dict keys $rows] {
             if {$key ni {lower upper}} {error "$cell: unknown row $key"}
@@ -1209,10 +1292,12 @@ namespace eval flsl {
         }
         # turns of the routed rows, fixed before the crossings are placed
         variable row_roles
+        variable turned_mode
         foreach key {lower upper} {
             set row [dict get $rows $key]
             set mask [turned $cell [rename_plan $row $map] $networks $devices [dict get $row_roles $key] 1]
             dict set rows $key [turn_groups $row $mask]
+            if {$turned_mode ne ""} {dict set rows $key route $turned_mode}
         }
         if {[lsearch -exact [concat {*}[dict values $crossings]] after] >= 0} {
             lassign [place_crossings $cell $rows $crossings $map $networks $devices] places rows
@@ -1380,11 +1465,7 @@ namespace eval flsl {
                 lassign $found net row centre line push
                 set after [zone_of $zones $net]
                 set index [lindex $after [expr {$row eq "lower" ? 0 : 1}]]
-                set groups [dict get $placed $row]
-                set left_end [expr {$index < 0 ? -1e9 : [lindex [dict get [lindex $groups $index] abs] end] + 0.3}]
-                set right_start [expr {$index + 1 >= [llength $groups] ? 1e9 : [lindex [dict get [lindex $groups [expr {$index + 1}]] abs] 0] - 0.3}]
-                # a shape of the group after the crossing moves with that group
-                set side [expr {$centre >= $right_start ? "right" : $centre <= $left_end ? "left" : $centre < $line ? "left" : "right"}]
+                set side [crossing_side $centre $line $index [dict get $placed $row]]
                 if {$side eq "left"} {
                     if {$after ni $stepped} {
                         dict set ks $after [expr {[dict get $ks $after] + 1}]
@@ -1418,6 +1499,17 @@ namespace eval flsl {
         return $result
     }
 
+    # Side of a crossing on which a shape lies, from the shape's centre: a
+    # shape of the group after the crossing moves with that group, and a
+    # crossing after a row's last group has only that row's shapes on its
+    # left, a tail among them.
+    proc crossing_side {centre line index groups} {
+        set last [expr {$index + 1 >= [llength $groups]}]
+        set left_end [expr {$index < 0 ? -1e9 : $last ? 1e9 : [lindex [dict get [lindex $groups $index] abs] end] + 0.3}]
+        set right_start [expr {$last ? 1e9 : [lindex [dict get [lindex $groups [expr {$index + 1}]] abs] 0] - 0.3}]
+        return [expr {$centre >= $right_start ? "right" : $centre <= $left_end ? "left" : $centre < $line ? "left" : "right"}]
+    }
+
     proc zone_of {zones net} {
         dict for {after sides} $zones {
             if {$net in [dict values $sides]} {return $after}
@@ -1429,7 +1521,9 @@ namespace eval flsl {
     # would clear the other shape to the right, for a problem between a
     # crossing and a shape of another net, or "" for any other problem. Poly and poly
     # contacts of a cross-row net belong only to its crossing, and so does its
-    # Metal1 within a pad's reach of the crossing contact.
+    # Metal1 that lies within a pad's reach of the crossing contact (the pad
+    # and a riser). A track that runs past the contact is the net's, not the
+    # crossing's.
     proc crossing_problem {problem places} {
         if {![regexp {^(M1|GatPoly|poly|pc) [^:]*: (.*)$} $problem -> kind rest]} {return ""}
         set parts [split [string map {" | " "\x01"} $rest] "\x01"]
@@ -1440,7 +1534,7 @@ namespace eval flsl {
             if {![dict exists $places $net]} continue
             set contact [dict get $places $net contact]
             set line [dict get $places $net line]
-            if {$layer eq "metal1" && ($x1 < $contact - 0.131 || $x0 > $contact + 0.131)} continue
+            if {$layer eq "metal1" && ($x0 < $contact - 0.131 || $x1 > $contact + 0.131)} continue
             if {$layer ni {metal1 poly pc}} continue
             lassign $other olayer ox0 oy0 ox1 oy1
             # the tie under the middle rail is cut for the crossing, not moved
@@ -1710,7 +1804,7 @@ namespace eval flsl {
 
     # Span around x0..x1 that holds two Metal1 access points at height y0..y1:
     # the shortest one that keeps M1.b from the Metal1 of other nets drawn so far.
-    proc access_span {x0 x1 y0 y1 net} {
+    proc access_span {x0 x1 y0 y1 net {ignored {}}} {
         variable shapes
         set pitch $template::m2_pitch
         set reach [expr {$template::via1_size / 2.0 + $template::via1_end}]
@@ -1728,7 +1822,7 @@ namespace eval flsl {
             set bar [list metal1 $a $y0 $b $y1 $net]
             set clear 1
             foreach s $shapes {
-                if {[lindex $s 0] ne "metal1" || [lindex $s 5] eq $net} continue
+                if {[lindex $s 0] ne "metal1" || [lindex $s 5] eq $net || $s in $ignored} continue
                 if {[gap $bar $s] < [template::rule M1.b] - 1e-6} {set clear 0; break}
             }
             if {$clear} {return [list $a $b]}
@@ -1751,6 +1845,37 @@ namespace eval flsl {
         return [expr {min($x1 - $x0, $y1 - $y0)}]
     }
 
+    # Index pairs {i j} of shapes whose x extents come within reach of each
+    # other, ordered by i and then by j. With one list each pair comes once,
+    # with i < j. Shapes are binned by x, so that a row of a few thousand
+    # shapes is not checked pair by pair.
+    proc near_pairs {reach firsts args} {
+        set same [expr {[llength $args] == 0}]
+        set seconds [expr {$same ? $firsts : [lindex $args 0]}]
+        set size 1.0
+        set j 0
+        foreach s $seconds {
+            lassign $s - x0 - x1
+            for {set k [expr {int(floor($x0 / $size))}]} {$k <= int(floor($x1 / $size))} {incr k} {lappend bin($k) $j}
+            incr j
+        }
+        set pairs {}
+        set i 0
+        foreach s $firsts {
+            lassign $s - x0 - x1
+            set found {}
+            for {set k [expr {int(floor(($x0 - $reach) / $size))}]} {$k <= int(floor(($x1 + $reach) / $size))} {incr k} {
+                if {![info exists bin($k)]} continue
+                foreach j $bin($k) {
+                    if {!$same || $j > $i} {dict set found $j 1}
+                }
+            }
+            foreach j [lsort -integer [dict keys $found]] {lappend pairs [list $i $j]}
+            incr i
+        }
+        return $pairs
+    }
+
     proc check {} {
         variable shapes
         set problems {}
@@ -1759,6 +1884,9 @@ namespace eval flsl {
         set activ {}
         if {[llength $shapes] == 0} {error "no shapes to check"}
         foreach s $shapes {
+            foreach value [lrange $s 1 4] {
+                if {![string is double -strict $value]} {error "non-numeric coordinate in [list $s]"}
+            }
             switch -- [lindex $s 0] {
                 metal1 {lappend metal $s}
                 poly - pc {lappend poly $s}
@@ -1767,46 +1895,40 @@ namespace eval flsl {
                 default {error "unknown layer [lindex $s 0] in [list $s]"}
             }
         }
-        set n [llength $metal]
-        for {set i 0} {$i < $n} {incr i} {
+        foreach pair [near_pairs [template::rule M1.e] $metal] {
+            lassign $pair i j
             set a [lindex $metal $i]
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                set b [lindex $metal $j]
-                if {[lindex $a 5] eq [lindex $b 5]} continue
-                set limit [template::rule M1.b]
-                if {[lindex $a 5] in {VDD VSS} || [lindex $b 5] in {VDD VSS}} {
-                    if {[line_width $a] > 0.3 || [line_width $b] > 0.3} {
-                        set limit [template::rule M1.e]
-                    }
-                }
-                set d [gap $a $b]
-                if {$d < $limit - 1e-6} {
-                    lappend problems "M1 [lindex $a 5]/[lindex $b 5] [format %.3f $d] < $limit: $a | $b"
+            set b [lindex $metal $j]
+            if {[lindex $a 5] eq [lindex $b 5]} continue
+            set limit [template::rule M1.b]
+            if {[lindex $a 5] in {VDD VSS} || [lindex $b 5] in {VDD VSS}} {
+                if {[line_width $a] > 0.3 || [line_width $b] > 0.3} {
+                    set limit [template::rule M1.e]
                 }
             }
+            set d [gap $a $b]
+            if {$d < $limit - 1e-6} {
+                lappend problems "M1 [lindex $a 5]/[lindex $b 5] [format %.3f $d] < $limit: $a | $b"
+            }
         }
-        set n [llength $poly]
-        for {set i 0} {$i < $n} {incr i} {
+        foreach pair [near_pairs [template::rule Gat.b] $poly] {
+            lassign $pair i j
             set a [lindex $poly $i]
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                set b [lindex $poly $j]
-                if {[lindex $a 5] eq [lindex $b 5]} continue
-                set d [gap $a $b]
-                if {$d < [template::rule Gat.b] - 1e-6} {
-                    lappend problems "GatPoly [lindex $a 5]/[lindex $b 5] [format %.3f $d]: $a | $b"
-                }
+            set b [lindex $poly $j]
+            if {[lindex $a 5] eq [lindex $b 5]} continue
+            set d [gap $a $b]
+            if {$d < [template::rule Gat.b] - 1e-6} {
+                lappend problems "GatPoly [lindex $a 5]/[lindex $b 5] [format %.3f $d]: $a | $b"
             }
         }
         # Activ shapes that touch are one region, and separate regions keep Act.b
-        set n [llength $activ]
-        for {set i 0} {$i < $n} {incr i} {
+        foreach pair [near_pairs [template::rule Act.b] $activ] {
+            lassign $pair i j
             set a [lindex $activ $i]
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                set b [lindex $activ $j]
-                set d [gap $a $b]
-                if {$d > 1e-6 && $d < [template::rule Act.b] - 1e-6} {
-                    lappend problems "Activ [format %.3f $d] < [template::rule Act.b]: $a | $b"
-                }
+            set b [lindex $activ $j]
+            set d [gap $a $b]
+            if {$d > 1e-6 && $d < [template::rule Act.b] - 1e-6} {
+                lappend problems "Activ [format %.3f $d] < [template::rule Act.b]: $a | $b"
             }
         }
         # poly that gates nothing keeps Gat.d from every Activ, a poly contact Cnt.e,
@@ -1815,26 +1937,27 @@ namespace eval flsl {
         foreach s $shapes {
             if {[lindex $s 0] in {nmos pmos}} {lappend fets $s}
         }
-        foreach p $poly {
-            foreach a $activ {
-                set d [gap $p $a]
-                if {$d == 0} {
-                    lassign $p l px0 py0 px1 py1 input
-                    lassign $a l ax0 ay0 ax1 ay1
-                    set ix0 [expr {max($px0, $ax0)}]; set ix1 [expr {min($px1, $ax1)}]
-                    set iy0 [expr {max($py0, $ay0)}]; set iy1 [expr {min($py1, $ay1)}]
-                    if {$ix1 - $ix0 < 1e-6 || $iy1 - $iy0 < 1e-6} continue
-                    set covered 0
-                    foreach f $fets {
-                        lassign $f l fx0 fy0 fx1 fy1 fin
-                        if {$fin eq $input && $fx0 <= $ix0 + 1e-6 && $fx1 >= $ix1 - 1e-6 && $fy0 <= $iy0 + 1e-6 && $fy1 >= $iy1 - 1e-6} {set covered 1}
-                    }
-                    if {!$covered} {lappend problems "poly $input crosses Activ outside a gate: $p | $a"}
-                } else {
-                    set limit [expr {[lindex $p 0] eq "pc" ? [template::rule Cnt.e] : [template::rule Gat.d]}]
-                    if {$d < $limit - 1e-6} {
-                        lappend problems "[lindex $p 0] [lindex $p 5] to Activ [format %.3f $d]: $p | $a"
-                    }
+        foreach pair [near_pairs [expr {max([template::rule Gat.d], [template::rule Cnt.e])}] $poly $activ] {
+            lassign $pair i j
+            set p [lindex $poly $i]
+            set a [lindex $activ $j]
+            set d [gap $p $a]
+            if {$d == 0} {
+                lassign $p l px0 py0 px1 py1 input
+                lassign $a l ax0 ay0 ax1 ay1
+                set ix0 [expr {max($px0, $ax0)}]; set ix1 [expr {min($px1, $ax1)}]
+                set iy0 [expr {max($py0, $ay0)}]; set iy1 [expr {min($py1, $ay1)}]
+                if {$ix1 - $ix0 < 1e-6 || $iy1 - $iy0 < 1e-6} continue
+                set covered 0
+                foreach f $fets {
+                    lassign $f l fx0 fy0 fx1 fy1 fin
+                    if {$fin eq $input && $fx0 <= $ix0 + 1e-6 && $fx1 >= $ix1 - 1e-6 && $fy0 <= $iy0 + 1e-6 && $fy1 >= $iy1 - 1e-6} {set covered 1}
+                }
+                if {!$covered} {lappend problems "poly $input crosses Activ outside a gate: $p | $a"}
+            } else {
+                set limit [expr {[lindex $p 0] eq "pc" ? [template::rule Cnt.e] : [template::rule Gat.d]}]
+                if {$d < $limit - 1e-6} {
+                    lappend problems "[lindex $p 0] [lindex $p 5] to Activ [format %.3f $d]: $p | $a"
                 }
             }
         }

@@ -1,9 +1,10 @@
 namespace eval flsl::route {
     # Gat.b and Gat.d of the kit, and the pad's place under the pin track
-    variable defaults {gat_b 0.18 gat_d 0.07 pad {2.79 3.09} limit 200000 forbid {} pad_space 0 pin_arcs 0 m1_b 0.18 ranks {}}
+    variable defaults {gat_b 0.18 gat_d 0.07 pad {2.79 3.09} limit 200000 forbid {} pad_space 0 pin_arcs 0 m1_b 0.18 ranks {} search fewest sweep 2000000}
     variable link_end 0.065   ;# a link runs this far past the centres it joins
     variable pad_half 0.15    ;# 0.30 um pad
     variable nodes 0
+    variable swept 0
 
     # search state, shared by every level of the recursion
     variable vars {}
@@ -144,6 +145,11 @@ namespace eval flsl::route {
         }
         set count [dict get $options limit]
         if {![string is integer -strict $count] || $count < 1} {error "option limit must be a positive count, not \"$count\""}
+        set count [dict get $options sweep]
+        if {![string is integer -strict $count] || $count < 1} {error "option sweep must be a positive count, not \"$count\""}
+        if {[dict get $options search] ni {fewest sweep}} {
+            error "option search must be fewest or sweep, not \"[dict get $options search]\""
+        }
         set ranks [dict get $options ranks]
         if {![string is list $ranks] || [llength $ranks] % 2} {error "option ranks must be a dict, not \"$ranks\""}
         dict for {name rank} $ranks {
@@ -398,7 +404,15 @@ namespace eval flsl::route {
             }
         }
 
-        set solution [solve $vars $choices $domains $conflicts [dict get $options limit]]
+        if {[dict get $options search] eq "sweep"} {
+            set places [lmap var $vars values $choices {
+                expr {[lindex $var 0] eq "pad" ? [lmap id $values {lindex [dict get $columns $id] 1}] : [list [lindex $var 4]]}
+            }]
+            set solution [sweep $vars $choices $domains $conflicts $places [dict get $options sweep]]
+            variable swept $nodes
+        } else {
+            set solution [solve $vars $choices $domains $conflicts [dict get $options limit]]
+        }
 
         # extents of every column and the links of each level
         set result [dict create]
@@ -650,6 +664,193 @@ namespace eval flsl::route {
             lset picks $v -1
         }
         lset sizes $v $least
+        return 0
+    }
+
+    # SWEEP
+    # An exhaustive search in a fixed order, left to right: each arc is
+    # decided at its left column, and each pad at each of its candidate
+    # columns in turn, placed there or left for a later one. A value taken
+    # removes the values it conflicts with from the variables still open, as
+    # in the search above. Every value conflicts only with values near it,
+    # so the decisions still to come depend only on the values left to the
+    # open variables near the present one and on which inputs have their
+    # pad. A state that failed once is not searched again, which bounds the
+    # search by the number of such states.
+    variable failed
+    variable events {}
+    variable frontier {}
+    variable pad_vars {}
+    variable furthest 0
+
+    proc sweep {vars choices domains conflicts places count} {
+        variable nodes 0
+        variable picks {}
+        variable masks {}
+        variable limit $count
+        variable failed
+        variable events {}
+        variable frontier {}
+        variable pad_vars {}
+        variable furthest 0
+        variable conflict
+        set [namespace current]::vars $vars
+        array unset failed
+        array unset conflict
+        dict for {key pairs} $conflicts {set conflict($key) $pairs}
+
+        # decisions sorted by x, an arc before a pad at one x
+        set keyed {}
+        set v 0
+        foreach var $vars domain $domains xs $places {
+            lappend picks -1
+            set mask 0
+            foreach j $domain {set mask [expr {$mask | (1 << $j)}]}
+            lappend masks $mask
+            if {[lindex $var 0] eq "pad"} {
+                lappend pad_vars $v
+                foreach j $domain {lappend keyed [list [lindex $xs $j] 1 $v $j]}
+            } else {
+                lappend keyed [list [lindex $xs 0] 0 $v $domain]
+            }
+            incr v
+        }
+        set events [lsort -real -index 0 [lsort -integer -index 1 $keyed]]
+        set count [llength $events]
+
+        # first and last event of each variable
+        set first [dict create]
+        set last [dict create]
+        set i 0
+        foreach event $events {
+            set v [lindex $event 2]
+            if {![dict exists $first $v]} {dict set first $v $i}
+            dict set last $v $i
+            incr i
+        }
+
+        # Variables still open at event i whose values a decision before it
+        # may have removed, a pad also by being passed over. Their values
+        # left, with the pads placed, are all that the decisions from event
+        # i on depend on.
+        set since [dict create]
+        foreach v $pad_vars {
+            if {[dict exists $first $v]} {dict set since $v [dict get $first $v]}
+        }
+        dict for {key pairs} $conflicts {
+            set v [lindex [split $key ,] 0]
+            if {![dict exists $first $v]} continue
+            foreach {w m} $pairs {
+                if {![dict exists $since $w] || [dict get $first $v] < [dict get $since $w]} {
+                    dict set since $w [dict get $first $v]
+                }
+            }
+        }
+        set frontier [lrepeat [expr {$count + 1}] {}]
+        dict for {w from} $since {
+            if {![dict exists $last $w]} continue
+            for {set i [expr {$from + 1}]} {$i <= [dict get $last $w]} {incr i} {
+                lset frontier $i [concat [lindex $frontier $i] $w]
+            }
+        }
+        set frontier [lmap open $frontier {lsort -integer $open}]
+        if {[lsearch -exact $masks 0] >= 0} {
+            set var [lindex $vars [lsearch -exact $masks 0]]
+            error "no poly route: [describe $var] could not be placed, sweep ended after 0 nodes"
+        }
+        if {![Sweep 0]} {
+            set var [lindex $vars [lindex $events [expr {min($furthest, $count - 1)}] 2]]
+            error "no poly route: [describe $var] could not be placed, sweep ended after $nodes nodes"
+        }
+        return [lmap values $choices j $picks {lindex $values $j}]
+    }
+
+    # Takes value j of variable v and removes what it excludes from the open
+    # variables. Returns the trail to undo, or -1 after undoing it where an
+    # open variable is left without values.
+    proc Take {v j} {
+        variable picks
+        variable masks
+        variable conflict
+        lset picks $v $j
+        set trail {}
+        if {[info exists conflict($v,$j)]} {
+            foreach {w m} $conflict($v,$j) {
+                if {[lindex $picks $w] >= 0} continue
+                set old [lindex $masks $w]
+                if {!(($old >> $m) & 1)} continue
+                lappend trail $w $old
+                set new [expr {$old & ~(1 << $m)}]
+                lset masks $w $new
+                if {$new == 0} {
+                    Undo $v $trail
+                    return -1
+                }
+            }
+        }
+        return $trail
+    }
+
+    proc Undo {v trail} {
+        variable picks
+        variable masks
+        for {set k [expr {[llength $trail] - 2}]} {$k >= 0} {incr k -2} {
+            lset masks [lindex $trail $k] [lindex $trail [expr {$k + 1}]]
+        }
+        lset picks $v -1
+    }
+
+    proc Sweep {i} {
+        variable events
+        variable picks
+        variable masks
+        variable failed
+        variable frontier
+        variable pad_vars
+        variable nodes
+        variable limit
+        variable furthest
+        if {$i == [llength $events]} {return 1}
+        if {$i > $furthest} {set furthest $i}
+        set key $i
+        foreach v [lindex $frontier $i] {
+            append key , [expr {[lindex $picks $v] >= 0 ? "+" : [lindex $masks $v]}]
+        }
+        foreach v $pad_vars {append key [expr {[lindex $picks $v] < 0 ? "." : "+"}]}
+        if {[info exists failed($key)]} {return 0}
+        lassign [lindex $events $i] x pad v values
+        set next [expr {$i + 1}]
+        if {$pad} {
+            # a pad already placed leaves its later candidates
+            if {[lindex $picks $v] >= 0} {
+                if {[Sweep $next]} {return 1}
+                set failed($key) 1
+                return 0
+            }
+            set values [list $values]
+        }
+        foreach j $values {
+            if {!(([lindex $masks $v] >> $j) & 1)} continue
+            if {[incr nodes] > $limit} {
+                variable vars
+                error "no poly route: sweep node limit $limit reached at [describe [lindex $vars $v]]"
+            }
+            set trail [Take $v $j]
+            if {$trail eq "-1"} continue
+            if {[Sweep $next]} {return 1}
+            Undo $v $trail
+        }
+        # a pad may still go on a later candidate
+        if {$pad} {
+            set mask [lindex $masks $v]
+            set rest [expr {$mask & ~(1 << $values)}]
+            if {$rest} {
+                lset masks $v $rest
+                if {[Sweep $next]} {return 1}
+                lset masks $v $mask
+            }
+        }
+        set failed($key) 1
         return 0
     }
 }

@@ -626,7 +626,7 @@ test route-10.6 {a column id given twice} -body {
 
 test route-10.7 {an unknown option} -body {
     flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {} {gat_c 0.18}
-} -returnCodes error -result {unknown option gat_c, expected one of gat_b, gat_d, pad, limit, forbid, pad_space, pin_arcs, m1_b, ranks}
+} -returnCodes error -result {unknown option gat_c, expected one of gat_b, gat_d, pad, limit, forbid, pad_space, pin_arcs, m1_b, ranks, search, sweep}
 
 test route-10.8 {a node limit that is no count} -body {
     flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {} {limit 1e3}
@@ -675,5 +675,106 @@ test route-11.1 {a nand2 row with ten-finger headers and footers routes within a
     list [llength $columns] [expr {$elapsed < 1000 ? "in time" : "$elapsed ms"}] \
         [route_test::problems [route_test::drawn $result $columns $route_test::all] $obstacles]
 } -result {84 {in time} {}}
+
+# SWEEP
+namespace eval route_test {
+
+    # a b c c b a through both bands, then a b c c b a in the P band at the
+    # given pitch, with the space between the groups holding crossings, so
+    # that no link above the P band may run across its middle. Returns the
+    # columns, pads, Activ and ties, the forbid entries and the x of the
+    # last column.
+    proc zone_case {pitch} {
+        set columns {}
+        set x 0.8
+        foreach input {a b c c b a} k {0 1 2 3 4 5} {
+            lappend columns [list $input [list 0 $k] [grid $x] 0.065 0.875 2.555]
+            set x [expr {$x + $pitch}]
+        }
+        set middle [grid [expr {$x - $pitch / 2.0 + 0.3}]]
+        set x [expr {$x + 0.6}]
+        foreach input {a b c c b a} k {0 1 2 3 4 5} {
+            lappend columns [list $input [list 1 $k] [grid $x] 0.065 1.895 2.555]
+            set x [expr {$x + $pitch}]
+        }
+        set last [grid [expr {$x - $pitch}]]
+        set activ [list [list activ 0.5 1.055 [grid [expr {$middle - 0.4}]] 1.355 {}] \
+            [list activ 0.5 2.075 [grid [expr {$last + 0.3}]] 2.375 {}]]
+        set forbid [lmap level {high over top} {list $level $middle}]
+        return [list $columns [all_pads $columns] [concat $activ [ties [expr {$last + 1.0}]]] $forbid $last]
+    }
+
+    variable seven [levels bottom low gaplow gap high over top]
+
+    # The case with a tail of one input 0.6 um right of the last column,
+    # which is then that input's only pad candidate.
+    proc with_tail {case input} {
+        lassign $case columns pads obstacles forbid last
+        lappend columns [list $input {2 0} [grid [expr {$last + 0.6}]] 0.065 2.79 3.09]
+        dict set pads $input {{2 0}}
+        return [list $columns $pads $obstacles $forbid $last]
+    }
+}
+
+test route-12.1 {the sweep routes the three-input case, and the independent check finds nothing} -body {
+    set levels [route_test::levels high top gap gaplow low bottom]
+    lassign [route_test::case {{{a b c} 4 p}}] columns pads obstacles
+    set result [flsl::route::links $columns $levels $pads $obstacles {search sweep}]
+    list [dict keys $result] [route_test::problems [route_test::drawn $result $columns $levels] $obstacles]
+} -result {{a b c} {}}
+
+test route-12.2 {the sweep's route does not depend on the order of the column entries} -body {
+    set levels [route_test::levels high top gap gaplow low bottom]
+    lassign [route_test::case {{{a b c} 4 p}}] columns pads obstacles
+    set forward [flsl::route::links $columns $levels $pads $obstacles {search sweep}]
+    set backward [flsl::route::links [lreverse $columns] $levels $pads $obstacles {search sweep}]
+    lmap input {a b c} {
+        expr {[dict get $forward $input links] eq [dict get $backward $input links]
+            && [dict get $forward $input pad] eq [dict get $backward $input pad]}
+    }
+} -result {1 1 1}
+
+# Both groups end on a, so the links alternate sides from the space with
+# the crossings, where they must run below the bands, and every column of c
+# lies between the two links of a and b above. c has no place for its pad.
+test route-12.3 {two groups of two fingers with crossings between them leave c no pad, with or without pin arcs} -body {
+    lassign [route_test::zone_case 0.4] columns pads obstacles forbid
+    lmap pins {0 1} {
+        catch {flsl::route::links $columns $route_test::seven $pads $obstacles [list forbid $forbid pad_space 0.96 pin_arcs $pins search sweep]} message
+        string match "no poly route: *, sweep ended after * nodes" $message
+    }
+} -result {1 1}
+
+test route-12.4 {a tail column of c right of the second group takes c's pad} -body {
+    lassign [route_test::with_tail [route_test::zone_case 0.4] c] columns pads obstacles forbid
+    set result [flsl::route::links $columns $route_test::seven $pads $obstacles [list forbid $forbid pad_space 0.96 search sweep]]
+    list [dict get $result c pad] [lindex [dict get $result c links] end] \
+        [route_test::problems [route_test::drawn $result $columns $route_test::seven] $obstacles]
+} -result {{2 0} {bottom 1.600 6.400} {}}
+
+test route-12.5 {a tail of a or of b gives no route} -body {
+    lmap input {a b} {
+        lassign [route_test::with_tail [route_test::zone_case 0.4] $input] columns pads obstacles forbid
+        catch {flsl::route::links $columns $route_test::seven $pads $obstacles [list forbid $forbid pad_space 0.96 search sweep]}
+    }
+} -result {1 1}
+
+test route-12.6 {the sweep within exactly its node count, and one node fewer} -body {
+    lassign [route_test::with_tail [route_test::zone_case 0.4] c] columns pads obstacles forbid
+    set options [list forbid $forbid pad_space 0.96 search sweep]
+    flsl::route::links $columns $route_test::seven $pads $obstacles $options
+    set used $flsl::route::swept
+    set at [dict keys [flsl::route::links $columns $route_test::seven $pads $obstacles [concat $options sweep $used]]]
+    catch {flsl::route::links $columns $route_test::seven $pads $obstacles [concat $options sweep [expr {$used - 1}]]} message
+    list $at [string match "no poly route: sweep node limit [expr {$used - 1}] reached at *" $message]
+} -result {{a b c} 1}
+
+test route-12.7 {a search that is neither fewest nor sweep} -body {
+    flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {} {search exhaustive}
+} -returnCodes error -result {option search must be fewest or sweep, not "exhaustive"}
+
+test route-12.8 {a sweep node limit of none} -body {
+    flsl::route::links {{A a0 0.5 0.065 0.875 1.535}} $route_test::all {A a0} {} {sweep 0}
+} -returnCodes error -result {option sweep must be a positive count, not "0"}
 
 cleanupTests
