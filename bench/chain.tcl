@@ -481,6 +481,18 @@ namespace eval chainbench {
         return $lines
     }
 
+    # Title, models, netlists and options of every deck of the bench and of
+    # the study's chain levels.
+    proc Preamble {config setup title {extra ""}} {
+        set lines [list "* $title"]
+        lappend lines {*}[Header $config]
+        foreach file [dict get $setup files] {
+            lappend lines ".include $file"
+        }
+        lappend lines [string trimright ".options [dict get $config options] $extra"]
+        return $lines
+    }
+
     proc Number {value} {
         return [format %.9g $value]
     }
@@ -528,12 +540,7 @@ namespace eval chainbench {
         dict with plan {}
         set cell [dict get $setup cell]
 
-        set lines [list "* $stages-stage $cell chain, fanout $fanout"]
-        lappend lines {*}[Header $config]
-        foreach file [dict get $setup files] {
-            lappend lines ".include $file"
-        }
-        lappend lines ".options [dict get $config options]"
+        set lines [Preamble $config $setup "$stages-stage $cell chain, fanout $fanout"]
         lappend lines ""
 
         # SOURCES
@@ -933,8 +940,12 @@ namespace eval chainbench {
     }
 
     # LEAKAGE
-    # Levels in volts (y_low, y_high, yn_low, yn_high) come from a chain run
-    # when none are given.
+    # Power that one cell draws from all its sources, its pin pair held at
+    # levels in volts (y_low, y_high, yn_low, yn_high), which come from a
+    # chain run when none are given. Each state has its own supply, held
+    # input and pin sources, and its power is the sum of V * I delivered by
+    # them; the share of the input sources (switched and held, their gate
+    # current) is given apart as inputs_high and inputs_low.
     proc leakage {config {levels {}}} {
         set config [configure $config]
         file mkdir [dict get $config directory]
@@ -949,51 +960,53 @@ namespace eval chainbench {
         }
         set vdd [dict get $config vdd]
         set cell [dict get $setup cell]
-        set lines [list "* $cell leakage"]
-        lappend lines {*}[Header $config]
-        foreach file [dict get $setup files] {
-            lappend lines ".include $file"
-        }
-        lappend lines ".options [dict get $config options]"
-        lappend lines "VHI hi 0 $vdd"
-        lappend lines "VLO lo 0 0"
+        set lines [Preamble $config $setup "$cell leakage"]
+        set sources {}
         foreach {state input input_n} {high y_high yn_low low y_low yn_high} {
-            lappend lines "VDD_$state vdd_$state 0 $vdd"
-            lappend lines "VA_$state a_$state 0 [Number [dict get $levels $input]]"
-            lappend lines "VA_N_$state an_$state 0 [Number [dict get $levels $input_n]]"
+            set values [dict create vdd $vdd hi $vdd lo 0 a [dict get $levels $input] an [dict get $levels $input_n]]
+            dict for {node value} $values {
+                lappend lines "V${node}_$state ${node}_$state 0 [Number $value]"
+                lappend sources $state $node $value
+            }
             set line [Instance X$state $cell [dict get $setup ports] [dict get $setup input] \
                 [dict get $setup held] a_$state an_$state y_$state yn_$state]
-            lappend lines [string map [list " vdd " " vdd_$state "] $line]
+            lappend lines [join [lmap word $line {
+                expr {$word in {vdd hi lo} ? "${word}_$state" : $word}
+            }]]
         }
-        lappend lines .control
-        lappend lines op
-        lappend lines "print i(vdd_high) i(vdd_low)"
-        lappend lines "rusage time"
-        lappend lines .endc
-        lappend lines .end
+        set printed [lmap {state node value} $sources {string cat i(v${node}_$state)}]
+        lappend lines .control op "print [join $printed]" "rusage time" .endc .end
         set folder [file join [dict get $config directory] leakage]
         set log [chain::ngspice [join $lines \n]\n $folder leakage]
         set channel [open $log r]
         set text [read $channel]
         close $channel
-        set result [dict create]
+        set currents [dict create]
         foreach line [split $text \n] {
             if {[regexp -nocase {error|failed} $line]} {
                 error "ngspice reported \"[string trim $line]\", see $log"
             }
-            if {[regexp {^i\(vdd_(high|low)\)\s*=\s*(\S+)$} [string trim $line] -> state current]} {
+            if {[regexp {^(i\(v\S+\))\s*=\s*(\S+)$} [string trim $line] -> name current]} {
                 if {![string is double -strict $current]} {
-                    error "current of state $state has no number (\"$current\"), see $log"
+                    error "$name has no number (\"$current\"), see $log"
                 }
-                if {[dict exists $result power_$state]} {
-                    error "current of state $state given twice, see $log"
+                if {[dict exists $currents $name]} {
+                    error "$name given twice, see $log"
                 }
-                dict set result power_$state [expr {-$current * $vdd}]
+                dict set currents $name $current
             }
         }
-        foreach state {high low} {
-            if {![dict exists $result power_$state]} {
-                error "current of state $state missing from the ngspice output, see $log"
+        set result [dict create power_high 0.0 power_low 0.0 inputs_high 0.0 inputs_low 0.0]
+        foreach {state node value} $sources {
+            set name i(v${node}_$state)
+            if {![dict exists $currents $name]} {
+                error "$name missing from the ngspice output, see $log"
+            }
+            # ngspice gives the current into the positive node of a source
+            set power [expr {-$value * [dict get $currents $name]}]
+            dict set result power_$state [expr {[dict get $result power_$state] + $power}]
+            if {$node ne "vdd"} {
+                dict set result inputs_$state [expr {[dict get $result inputs_$state] + $power}]
             }
         }
         dict set result power_mean [expr {([dict get $result power_high] + [dict get $result power_low]) / 2.0}]

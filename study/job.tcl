@@ -24,12 +24,9 @@ namespace eval job {
         set vdd [dict get $config vdd]
         set stages [dict get $config stages]
         set middle [dict get $config middle]
-        set lines [list "* [dict get $setup cell] chain levels"]
-        lappend lines {*}[chainbench::Header $config]
-        foreach file [dict get $setup files] {lappend lines ".include $file"}
         # KLU solves the operating point of a chain twice as fast; the levels
         # agree with the default solver's within 0.2 mV
-        lappend lines ".options [dict get $config options] klu"
+        set lines [chainbench::Preamble $config $setup "[dict get $setup cell] chain levels" klu]
         lappend lines "VDD vdd 0 $vdd" "VHI hi 0 $vdd" "VLO lo 0 0"
         set printed {}
         foreach state {0 1} {
@@ -164,8 +161,12 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 set config [job::config $cell $sizes $process $vdd $temp $folder]
                 if {$kind eq "levels"} {
                     puts [job::levels $config]
+                } elseif {[catch {chainbench::detail [dict merge $config {extensions 1}]} detail]} {
+                    # a chain that does not settle is a result of the study,
+                    # not a failed job
+                    if {![string match "*did not settle*" $detail]} {error $detail}
+                    puts [dict create unsettled $detail]
                 } else {
-                    set detail [chainbench::detail $config]
                     set levels [chainbench::levels [chainbench::configure $config] [dict get $detail results]]
                     set power [chainbench::leakage $config $levels]
                     puts [dict merge [dict get $detail figures] $power]

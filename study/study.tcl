@@ -13,10 +13,10 @@ namespace eval study {
     variable runs [file join $::root build study runs]
     # step 1 runs at a first point that is accepted at T_lim
     variable first {W_NH 0.60 L_NH 0.50 W_PF 0.60 L_PF 0.13}
-    variable widths {0.15 0.20 0.30}
+    variable widths {0.15 0.20 0.30 0.45}
     variable map_w_nh {0.30 0.60 1.20 2.40}
     variable map_l_nh {0.13 0.50 1.00}
-    variable map_w_pf {0.30 0.60 1.20}
+    variable map_w_pf {0.30 0.60 1.20 2.40}
 
     proc job {args} {
         return [concat [list [info nameofexecutable] [file join $::root study job.tcl]] $args]
@@ -120,14 +120,25 @@ namespace eval study {
                     if {$worst eq ""} {set worst $cell}
                 }
             }
-            set power [dict get $chain power_mean]
-            set delay [dict get $chain t_delay]
-            lappend rows [dict create supply $vdd t_delay $delay tpd_fall [dict get $chain tpd_fall] \
-                tpd_rise [dict get $chain tpd_rise] power $power ldp [expr {$power * $delay}] \
-                low_end [dict get $chain low_end] high_end [dict get $chain high_end] \
-                accepted $accepted refused_by $worst]
+            set row [dict create supply $vdd regenerates $accepted]
+            if {[dict exists $chain unsettled]} {
+                # no LDP without settled levels at tt
+                set accepted 0
+                set worst [join [lrange [list $worst "tt chain unsettled"] [expr {$worst eq ""}] end] ", "]
+            } else {
+                set power [dict get $chain power_mean]
+                set delay [dict get $chain t_delay]
+                dict set row t_delay $delay
+                dict set row power $power
+                dict set row inputs [expr {([dict get $chain inputs_high] + [dict get $chain inputs_low]) / 2.0}]
+                dict set row ldp [expr {$power * $delay}]
+                foreach key {tpd_fall tpd_rise low_end high_end} {dict set row $key [dict get $chain $key]}
+            }
+            dict set row accepted $accepted
+            dict set row refused_by $worst
+            lappend rows $row
         }
-        set columns {supply t_delay tpd_fall tpd_rise power ldp low_end high_end accepted refused_by}
+        set columns {supply t_delay tpd_fall tpd_rise power inputs ldp low_end high_end regenerates accepted refused_by}
         write_csv $name "tclsh study/study.tcl $name" $columns $rows
         write_rst $name "tclsh study/study.tcl $name" $columns $rows
         return [pick::vopt $rows $::limits::t_lim]
@@ -203,15 +214,24 @@ namespace eval study {
                 }
                 dict set row accepted $accepted
             }
-            set power [dict get $chain power_mean]
-            set delay [dict get $chain t_delay]
-            dict set row t_delay $delay
-            dict set row power $power
-            dict set row ldp [expr {$power * $delay}]
-            dict set row area_inv [area $sizes]
+            dict set row regenerates [dict get $row accepted]
+            if {[dict exists $chain unsettled]} {
+                # no LDP without settled levels at tt
+                dict set row accepted 0
+                dict set row note "tt chain unsettled"
+            } else {
+                set power [dict get $chain power_mean]
+                set delay [dict get $chain t_delay]
+                dict set row t_delay $delay
+                dict set row power $power
+                dict set row inputs [expr {([dict get $chain inputs_high] + [dict get $chain inputs_low]) / 2.0}]
+                dict set row ldp [expr {$power * $delay}]
+            }
+            dict set row area_inv [area $sizes flsl_inv_1]
+            dict set row area_all [tcl::mathop::+ {*}[lmap cell $point::cells {area $sizes $cell}]]
             lappend rows $row
         }
-        set columns [concat $keys [expr {$tmin ? {t_min} : {}}] {t_delay power ldp area_inv accepted}]
+        set columns [concat $keys [expr {$tmin ? {t_min} : {}}] {t_delay power inputs ldp area_inv area_all regenerates accepted note}]
         write_csv $name "tclsh study/study.tcl $name" $columns $rows
         write_rst $name "tclsh study/study.tcl $name" $columns $rows
         set best [pick::least $rows ldp $name]
@@ -219,9 +239,9 @@ namespace eval study {
         return $best
     }
 
-    # Area of flsl_inv_1 at a point, from its built LEF.
-    proc area {sizes} {
-        set lef [file join $::root build study points [point::key $sizes] build lef flsl_inv_1.lef]
+    # Area of a cell at a point, from its built LEF.
+    proc area {sizes cell} {
+        set lef [file join $::root build study points [point::key $sizes] build lef $cell.lef]
         set channel [open $lef r]
         set text [read $channel]
         close $channel
