@@ -46,3 +46,4 @@ study:
 	tclsh study/study.tcl vopt $(STUDY_WORKERS)
 	tclsh study/study.tcl widths $(STUDY_WORKERS)
 	tclsh study/study.tcl map $(STUDY_WORKERS)
+	tclsh study/study.tcl recheck $(STUDY_WORKERS)

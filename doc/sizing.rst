@@ -81,10 +81,14 @@ the end of the run. If any window fails, the run is repeated with both holds dou
 three times, and a chain that has still not settled fails with an error that names the windows.
 Every run of the table below settled in its first run.
 
-With these values the stage delays hold still. On the inverter chain at tt 0.30 V 25 C, ten times
-lower abstol and chgtol moved none of the 44 stage delays (stages 5 to 15, both rails, both
-edges) by more than 0.07 %, and a ten times smaller maximum step moved none by more than 0.31 %.
-T_f and T_r moved by 0.1 % at most. Tests chainbench-10.4 and 10.5 hold all of these within 1 %.
+With these values the stage delays hold still. On the 20-stage inverter chain at tt 0.30 V 25 C,
+ten times lower abstol and chgtol moved none of the 44 stage delays (stages 5 to 15, both rails,
+both edges) by more than 0.07 %, and a ten times smaller maximum step moved none by more than
+0.31 %. T_f and T_r moved by 0.1 % at most. Tests chainbench-10.4 and 10.5 hold the same within
+1 % on a chain of 10 stages (stages 3 to 7 measured, T_f and T_r at stage 5) held for one chain
+delay after each edge, with the stage delay estimate of the 20-stage chain: at the tenfold smaller
+step that chain takes about a tenth of the 20-stage chain's time steps, which keeps the test
+within the time of CI.
 
 Figures
 ~~~~~~~
@@ -122,10 +126,14 @@ defined there, because they follow the internal nodes.
 
 ``chainbench::run`` takes a dictionary of the cell, the netlist folder or files, the process
 section or a model header, vdd, temp, stages, fanout, the run folder and the simulator options,
-and returns the figures. ``chainbench::leakage`` returns the power drawn from VDD by one cell
-alone, its pin pair held at the settled levels of stage 20 in each of its two states, from one
-operating point run, with both states and their mean. With t_delay it gives the paper's
-leakage-delay product.
+and returns the figures. ``chainbench::leakage`` returns the static power of one cell alone, its
+pin pair held at the settled levels of stage 20 in each of its two states, from one operating
+point run, with both states and their mean. Each state has its own supply, held-input and pin
+sources, and its power is the sum of V x I over all of them, so the gate current that the
+inputs draw counts as well; the input sources' share is given apart (inputs_high, inputs_low).
+With t_delay the mean gives the paper's leakage-delay product. Test chainbench-10.8 reads the
+power of one state again from a deck written in the test, with a single supply for the cell and
+the sum of the source currents that ngspice prints, and holds the two within 1 %.
 
 Sign-off
 ~~~~~~~~

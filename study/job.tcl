@@ -121,30 +121,9 @@ namespace eval job {
     proc tmin {sizes vdd folder} {
         set temps {}
         for {set t 25} {$t >= $::limits::t_least} {incr t -$::limits::t_steps} {lappend temps $t}
-        set passes [dict create]
-        set first [lindex [all_regenerate $sizes $vdd $::limits::t_lim $folder] 0]
-        dict set passes $::limits::t_lim $first
-        # temperatures warmer than a pass pass, and colder than a failure fail
-        set low 0
-        set high [expr {[llength $temps] - 1}]
-        set best ""
-        if {[lindex $temps 0] != $::limits::t_lim} {
-            set result [lindex [all_regenerate $sizes $vdd [lindex $temps 0] $folder] 0]
-            if {!$result} {return [dict create t_min "" at_t_lim $first]}
-        }
-        set best 0
-        while {$low < $high} {
-            set mid [expr {($low + $high + 1) / 2}]
-            set temp [lindex $temps $mid]
-            if {[dict exists $passes $temp]} {
-                set ok [dict get $passes $temp]
-            } else {
-                set ok [lindex [all_regenerate $sizes $vdd $temp $folder] 0]
-                dict set passes $temp $ok
-            }
-            if {$ok} {set low $mid; set best $mid} else {set high [expr {$mid - 1}]}
-        }
-        return [dict create t_min [lindex $temps $best] at_t_lim $first]
+        return [pick::bisect $temps $::limits::t_lim [list apply {{sizes vdd folder temp} {
+            lindex [job::all_regenerate $sizes $vdd $temp $folder] 0
+        }} $sizes $vdd $folder]]
     }
 }
 

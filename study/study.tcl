@@ -1,5 +1,5 @@
 # The sizing study: tclsh study/study.tcl STEP ?WORKERS?, STEP one of vopt,
-# widths, map, recheck or all. Results go to study/results as CSV files with
+# widths, map or recheck. Results go to study/results as CSV files with
 # the command that made them on their first line.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root study point.tcl]
@@ -87,56 +87,113 @@ namespace eval study {
         }]
     }
 
+    # ROWS
+    # Figures of the tt chain: its LDP, or why there is none.
+    proc chain_figures {chain} {
+        if {[dict size $chain] == 0} {
+            return [dict create]
+        }
+        if {[dict exists $chain unsettled]} {
+            return [dict create note "tt chain unsettled"]
+        }
+        set power [dict get $chain power_mean]
+        set delay [dict get $chain t_delay]
+        set row [dict create t_delay $delay power $power \
+            inputs [expr {([dict get $chain inputs_high] + [dict get $chain inputs_low]) / 2.0}] \
+            ldp [expr {$power * $delay}]]
+        foreach key {tpd_fall tpd_rise low_end high_end} {dict set row $key [dict get $chain $key]}
+        return $row
+    }
+
+    # A supply of step 1: the tt chain of the inverter ({} where it was not
+    # run) and the levels of every cell at the acceptance corner, in the
+    # order of point::cells. Accepted only where every chain regenerates and
+    # the tt chain settled.
+    proc supply_row {vdd chain levels} {
+        if {[llength $levels] != [llength $point::cells]} {
+            error "supply $vdd: [llength $levels] chain levels for [llength $point::cells] cells"
+        }
+        set regenerates 1
+        set refused {}
+        foreach cell $point::cells found $levels {
+            if {![pick::regenerates $found $::limits::margin]} {
+                set regenerates 0
+                lappend refused $cell
+            }
+        }
+        if {$regenerates && [dict size $chain] == 0} {error "supply $vdd regenerates but has no tt chain"}
+        set row [dict merge [dict create supply $vdd] [chain_figures $chain]]
+        if {[dict exists $row note]} {lappend refused [dict get $row note]}
+        dict set row regenerates $regenerates
+        dict set row accepted [expr {$regenerates && ![dict exists $row note]}]
+        dict set row refused_by [lindex $refused 0]
+        return [dict remove $row note]
+    }
+
+    # A size point of steps 2 and 3: the tt chain of the inverter, and the
+    # levels of every cell at the acceptance corner or, with tmin, the
+    # T_min job's result.
+    proc point_row {sizes keys tmin chain found} {
+        set row [dict create]
+        foreach key $keys {dict set row $key [dict get $sizes $key]}
+        if {$tmin} {
+            if {[llength $found] != 1} {error "[point::key $sizes]: [llength $found] T_min results"}
+            set found [lindex $found 0]
+            dict set row t_min [dict get $found t_min]
+            set regenerates [dict get $found at_t_lim]
+        } else {
+            if {[llength $found] != [llength $point::cells]} {
+                error "[point::key $sizes]: [llength $found] chain levels for [llength $point::cells] cells"
+            }
+            set regenerates 1
+            foreach levels $found {
+                if {![pick::regenerates $levels $::limits::margin]} {set regenerates 0}
+            }
+        }
+        if {$regenerates && [dict size $chain] == 0} {error "[point::key $sizes] regenerates but has no tt chain"}
+        set row [dict merge $row [chain_figures $chain]]
+        dict set row regenerates $regenerates
+        dict set row accepted [expr {$regenerates && ![dict exists $row note]}]
+        return $row
+    }
+
     # STEP 1
     # LDP of the inverter chain at tt 25 C over the supply sweep, each supply
     # accepted when every cell's chain regenerates at ss, 0.9 times it and
-    # T_lim.
+    # T_lim. Only accepted supplies get an LDP.
     proc vopt {sizes name} {
         lassign $::limits::vdd_sweep v0 v1 dv
         set supplies {}
         for {set k 0} {$v0 + $k * $dv <= $v1 + 1e-9} {incr k} {lappend supplies [format %.2f [expr {$v0 + $k * $dv}]]}
         build_all [list $sizes]
+        # The levels first; the tt chain, which takes ten times as long, only
+        # where every cell regenerates, since no other supply can be V_opt.
         set commands {}
         foreach vdd $supplies {
-            lappend commands [job chain flsl_inv_1 $sizes tt $vdd 25 [folder $name chain_$vdd]]
             set low [format %.4f [expr {$::limits::supply_low * $vdd}]]
             foreach cell $point::cells {
                 lappend commands [job levels $cell $sizes ss $low $::limits::t_lim [folder $name levels_${cell}_$vdd]]
             }
         }
-        set out [outputs $commands]
-        set rows {}
-        set index 0
+        set levels [outputs $commands]
+        set count [llength $point::cells]
+        set commands {}
+        set chained {}
         foreach vdd $supplies {
-            set chain [lindex $out $index]
-            incr index
-            set accepted 1
-            set worst ""
-            foreach cell $point::cells {
-                set levels [lindex $out $index]
-                incr index
-                if {![pick::regenerates $levels $::limits::margin]} {
-                    set accepted 0
-                    if {$worst eq ""} {set worst $cell}
-                }
+            set found [lrange $levels 0 $count-1]
+            set levels [lrange $levels $count end]
+            dict set found_levels $vdd $found
+            if {[lsearch -exact [lmap one $found {pick::regenerates $one $::limits::margin}] 0] < 0} {
+                lappend commands [job chain flsl_inv_1 $sizes tt $vdd 25 [folder $name chain_$vdd]]
+                lappend chained $vdd
             }
-            set row [dict create supply $vdd regenerates $accepted]
-            if {[dict exists $chain unsettled]} {
-                # no LDP without settled levels at tt
-                set accepted 0
-                set worst [join [lrange [list $worst "tt chain unsettled"] [expr {$worst eq ""}] end] ", "]
-            } else {
-                set power [dict get $chain power_mean]
-                set delay [dict get $chain t_delay]
-                dict set row t_delay $delay
-                dict set row power $power
-                dict set row inputs [expr {([dict get $chain inputs_high] + [dict get $chain inputs_low]) / 2.0}]
-                dict set row ldp [expr {$power * $delay}]
-                foreach key {tpd_fall tpd_rise low_end high_end} {dict set row $key [dict get $chain $key]}
-            }
-            dict set row accepted $accepted
-            dict set row refused_by $worst
-            lappend rows $row
+        }
+        set chains [dict create]
+        foreach vdd $chained out [outputs $commands] {dict set chains $vdd $out}
+        set rows {}
+        foreach vdd $supplies {
+            set chain [expr {[dict exists $chains $vdd] ? [dict get $chains $vdd] : {}}]
+            lappend rows [supply_row $vdd $chain [dict get $found_levels $vdd]]
         }
         set columns {supply t_delay tpd_fall tpd_rise power inputs ldp low_end high_end regenerates accepted refused_by}
         write_csv $name "tclsh study/study.tcl $name" $columns $rows
@@ -175,15 +232,16 @@ namespace eval study {
         return [judge $points $vopt $name {W_NH L_NH W_PF} 1]
     }
 
-    # LDP of the inverter chain at tt 25 C and acceptance at ss, 0.9 V_opt and
-    # T_lim for every point; with tmin, T_min as well.
+    # Acceptance at ss, 0.9 V_opt and T_lim for every point, with tmin T_min
+    # as well, and the LDP of the inverter chain at tt 25 C for the accepted
+    # points.
     proc judge {points vopt name keys {tmin 0}} {
         build_all $points
         set low [format %.4f [expr {$::limits::supply_low * $vopt}]]
+        # acceptance first, then the tt chain of the accepted points only
         set commands {}
         set index 0
         foreach sizes $points {
-            lappend commands [job chain flsl_inv_1 $sizes tt $vopt 25 [folder $name chain_$index]]
             if {$tmin} {
                 lappend commands [job tmin $sizes $low [folder $name tmin_$index]]
             } else {
@@ -194,42 +252,34 @@ namespace eval study {
             incr index
         }
         set out [outputs $commands]
+        set count [expr {$tmin ? 1 : [llength $point::cells]}]
+        set commands {}
+        set chained {}
+        set found [dict create]
+        set index 0
+        foreach sizes $points {
+            set results [lrange $out 0 $count-1]
+            set out [lrange $out $count end]
+            dict set found $index $results
+            set accepted [expr {$tmin ? [dict get [lindex $results 0] at_t_lim]
+                : [lsearch -exact [lmap one $results {pick::regenerates $one $::limits::margin}] 0] < 0}]
+            if {$accepted} {
+                lappend commands [job chain flsl_inv_1 $sizes tt $vopt 25 [folder $name chain_$index]]
+                lappend chained $index
+            }
+            incr index
+        }
+        set chains [dict create]
+        foreach index $chained text [outputs $commands] {dict set chains $index $text}
         set rows {}
         set index 0
         foreach sizes $points {
-            set chain [lindex $out $index]
-            incr index
-            set row [dict create]
-            foreach key $keys {dict set row $key [dict get $sizes $key]}
-            if {$tmin} {
-                set found [lindex $out $index]
-                incr index
-                dict set row t_min [dict get $found t_min]
-                dict set row accepted [dict get $found at_t_lim]
-            } else {
-                set accepted 1
-                foreach cell $point::cells {
-                    if {![pick::regenerates [lindex $out $index] $::limits::margin]} {set accepted 0}
-                    incr index
-                }
-                dict set row accepted $accepted
-            }
-            dict set row regenerates [dict get $row accepted]
-            if {[dict exists $chain unsettled]} {
-                # no LDP without settled levels at tt
-                dict set row accepted 0
-                dict set row note "tt chain unsettled"
-            } else {
-                set power [dict get $chain power_mean]
-                set delay [dict get $chain t_delay]
-                dict set row t_delay $delay
-                dict set row power $power
-                dict set row inputs [expr {([dict get $chain inputs_high] + [dict get $chain inputs_low]) / 2.0}]
-                dict set row ldp [expr {$power * $delay}]
-            }
+            set chain [expr {[dict exists $chains $index] ? [dict get $chains $index] : {}}]
+            set row [point_row $sizes $keys $tmin $chain [dict get $found $index]]
             dict set row area_inv [area $sizes flsl_inv_1]
             dict set row area_all [tcl::mathop::+ {*}[lmap cell $point::cells {area $sizes $cell}]]
             lappend rows $row
+            incr index
         }
         set columns [concat $keys [expr {$tmin ? {t_min} : {}}] {t_delay power inputs ldp area_inv area_all regenerates accepted note}]
         write_csv $name "tclsh study/study.tcl $name" $columns $rows
@@ -270,11 +320,24 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             } else {
                 set functional [pick::least [study::read_csv widths] ldp widths]
                 set best [study::map $vopt [list W_NL [dict get $functional W_NL] W_PL [dict get $functional W_PL]] map]
-                puts "W_NH = [dict get $best W_NH] um, L_NH = [dict get $best L_NH] um, W_PF = [dict get $best W_PF] um, T_min [dict get $best t_min] C"
+                set coldest [pick::coldest [study::read_csv map] map]
+                foreach {name row} [list chosen $best coldest $coldest] {
+                    puts "$name: W_NH = [dict get $row W_NH] um, L_NH = [dict get $row L_NH] um,\
+                        W_PF = [dict get $row W_PF] um, T_min [dict get $row t_min] C, LDP [dict get $row ldp] J"
+                }
             }
         }
+        recheck {
+            # step 1 once more at the chosen sizes
+            set functional [pick::least [study::read_csv widths] ldp widths]
+            set chosen [pick::least [study::read_csv map] ldp map]
+            set sizes [study::sizes_with [list W_NL [dict get $functional W_NL] W_PL [dict get $functional W_PL] \
+                W_NH [dict get $chosen W_NH] L_NH [dict get $chosen L_NH] W_PF [dict get $chosen W_PF] L_PF 0.13]]
+            set best [study::vopt $sizes vopt_chosen]
+            puts "V_opt at the chosen sizes = [dict get $best supply] V, LDP [dict get $best ldp] J"
+        }
         default {
-            puts stderr "usage: tclsh study/study.tcl vopt|widths|map ?WORKERS?"
+            puts stderr "usage: tclsh study/study.tcl vopt|widths|map|recheck ?WORKERS?"
             exit 2
         }
     }

@@ -427,8 +427,6 @@ test chainbench-10.1 {ngspice not on PATH} -setup {
     array unset ::auto_execs
 } -returnCodes error -result {ngspice not found on PATH}
 
-# The tighter runs keep the stage delay estimate of the inverter chain at tt
-# 0.30 V 25 C, so that only the tolerance or the step changes.
 test chainbench-10.2 {inverter chain} -body {
     set chain [chainbench::detail $base]
     dict keys [dict get $chain figures]
@@ -462,19 +460,27 @@ proc moved {a b} {
     return $result
 }
 
+# The tighter runs are made on a chain of 10 stages held for one chain delay
+# after each edge, which costs a tenth of the 20-stage chain's time steps at
+# the tenfold smaller step. They keep the stage delay estimate of the
+# 20-stage inverter chain at tt 0.30 V 25 C, so that only the tolerance or
+# the step changes.
+set ten [dict merge $base [dict create stages 10 first 3 last 7 middle 5 hold 1]]
+
 test chainbench-10.4 {stage delays with tolerances lowered 10 times} -body {
-    set options [chain::scale [dict get $base options] abstol 0.1]
+    set ten_run [chainbench::detail [dict replace $ten directory [folder ten] delay [dict get $chain delay]]]
+    set options [chain::scale [dict get $ten options] abstol 0.1]
     set options [chain::scale $options chgtol 0.1]
-    set tolerance_run [chainbench::detail [dict replace $base options $options \
+    set tolerance_run [chainbench::detail [dict replace $ten options $options \
         directory [folder tolerance] delay [dict get $chain delay]]]
-    moved $chain $tolerance_run
-} -result {}
+    list [llength [lsearch -all -glob [dict keys [dict get $ten_run results]] d*]] [moved $ten_run $tolerance_run]
+} -result {20 {}}
 
 test chainbench-10.5 {stage delays with the maximum step lowered 10 times} -body {
-    set divisions [expr {10 * [dict get [chainbench::configure $base] divisions]}]
-    set step_run [chainbench::detail [dict replace $base divisions $divisions \
+    set divisions [expr {10 * [dict get [chainbench::configure $ten] divisions]}]
+    set step_run [chainbench::detail [dict replace $ten divisions $divisions \
         directory [folder step] delay [dict get $chain delay]]]
-    moved $chain $step_run
+    moved $ten_run $step_run
 } -result {}
 
 # The second reading interpolates with parabolas apart from the bench's
@@ -499,11 +505,53 @@ test chainbench-10.7 {leakage at the settled levels} -body {
         [expr {abs([dict get $power power_mean] - ([dict get $power power_high] + [dict get $power power_low]) / 2) < 1e-20}]
 } -result {1 1 1}
 
-test chainbench-10.8 {run folder in use} -body {
+# A second reading of the leakage: the same cell and levels in a deck written
+# here, with one supply for all of it, and the power summed from the source
+# currents that ngspice prints for an operating point.
+proc hand_power {cell ports levels vdd} {
+    global extracted
+    set lines [list "* $cell power by hand" ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+        ".temp 25" ".include $extracted/$cell.spice" ".options gmin=1e-18 abstol=1e-16"]
+    lappend lines "vsup sup 0 $vdd" "vpin pin 0 [dict get $levels pin]" "vpinn pinn 0 [dict get $levels pinn]"
+    lappend lines "xcell $ports $cell" .control op "print i(vsup) i(vpin) i(vpinn)" .endc .end
+    set directory [folder hand_$cell]
+    file mkdir $directory
+    set channel [open $directory/hand.cir w]
+    puts $channel [join $lines \n]
+    close $channel
+    file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $directory/.spiceinit
+    set here [pwd]
+    cd $directory
+    try {
+        set text [exec env SPICE_USERINIT_DIR=$directory OMP_NUM_THREADS=1 ngspice -b hand.cir 2>@1]
+    } finally {
+        cd $here
+    }
+    set power 0.0
+    set found 0
+    foreach {name value} {vsup sup vpin pin vpinn pinn} {
+        set volts [expr {$name eq "vsup" ? $vdd : [dict get $levels $value]}]
+        if {![regexp "i\\($name\\) = (\\S+)" $text -> current]} {error "no current of $name"}
+        set power [expr {$power - $volts * $current}]
+        incr found
+    }
+    return $power
+}
+
+test chainbench-10.8 {inverter leakage against the sum of the source currents of a separate operating point} -body {
+    set levels {y_low 0.004 y_high 0.28 yn_low 0.006 yn_high 0.29}
+    set power [chainbench::leakage [dict replace $base directory [folder leakage_hand]] $levels]
+    # state high: A at y_high, A_N at yn_low
+    set hand [hand_power flsl_inv_1 {pin pinn y yn sup 0} {pin 0.28 pinn 0.006} 0.30]
+    list [chain::within [dict get $power power_high] $hand 0.01] [expr {[dict get $power inputs_high] > 0}] \
+        [expr {[dict get $power inputs_high] < [dict get $power power_high]}]
+} -result {1 1 1}
+
+test chainbench-10.9 {run folder in use} -body {
     chainbench::run $base
 } -returnCodes error -match glob -result {*base/estimate1: run folder exists already}
 
-test chainbench-10.9 {chain that never settles} -body {
+test chainbench-10.10 {chain that never settles} -body {
     chainbench::run [dict replace $short directory [folder unsettled] band 1e-12 extensions 0 \
         delay [dict get $chain delay]]
 } -returnCodes error -match glob -result {flsl_inv_1 chain did not settle with holds of up to 3 chain delays (1 runs): the last 200 samples of * spread over more than 1e-12 of VDD}
