@@ -27,6 +27,7 @@ namespace eval chainbench {
         band       1e-3
         extensions 3
         divisions  30
+        points     2
         hold       3
         ramp       0.1
     }
@@ -65,7 +66,7 @@ namespace eval chainbench {
         } elseif {[dict get $config process] ni $processes} {
             error "unknown process \"[dict get $config process]\", expected one of: [join $processes {, }]"
         }
-        foreach key {vdd band divisions hold ramp} {
+        foreach key {vdd band divisions hold ramp points} {
             Positive $config $key
         }
         if {[dict exists $config delay]} {
@@ -601,16 +602,26 @@ namespace eval chainbench {
 
         # In batch mode ngspice runs a .tran line once more after the control
         # section when the deck has measures, so the analysis is started here.
+        # A run stops after a count of time points, points times the span
+        # over the maximum step, and prints the time that it reached.
         set step [Number $tmax]
         lappend lines .control
         lappend lines "set wr_vecnames"
         lappend lines "set wr_singlescale"
+        lappend lines "stop after [limit $config $plan]"
         lappend lines "tran $step [Number $tend] 0 $step"
+        lappend lines "let chain_last = time\[length(time) - 1\]"
+        lappend lines "print chain_last"
         lappend lines "wrdata $data [join $vectors]"
         lappend lines "rusage time"
         lappend lines .endc
         lappend lines .end
         return [join $lines \n]\n
+    }
+
+    # time points allowed to a run of the plan
+    proc limit {config plan} {
+        return [expr {int(ceil([dict get $config points] * [dict get $plan tend] / [dict get $plan tmax]))}]
     }
 
     # WAVEFORMS
@@ -717,7 +728,18 @@ namespace eval chainbench {
 
     # RUNS
     # measures and analysis time of a log
-    proc read_log {text expected} {
+    # A run of a plan must reach its end before its measures are read.
+    proc read_log {text expected {config {}} {plan {}}} {
+        if {[dict size $plan] > 0} {
+            set tend [dict get $plan tend]
+            if {![regexp {chain_last\s*=\s*(\S+)} $text -> last] || ![string is double -strict $last]} {
+                error "no end time in the ngspice output, the run is cut short"
+            }
+            if {$last < $tend * (1 - 1e-9)} {
+                error "[dict get $config cell] chain stopped at its limit of [limit $config $plan] time points,\
+                    at [Number $last] s of [Number $tend] s"
+            }
+        }
         if {[llength $expected] > 0} {
             set results [chain::parse $text $expected]
         } else {
@@ -735,13 +757,13 @@ namespace eval chainbench {
         return [dict create results $results seconds $seconds]
     }
 
-    proc Run {config deck name expected} {
+    proc Run {config plan deck name expected} {
         set folder [file join [dict get $config directory] $name]
         set log [chain::ngspice $deck $folder chain]
         set channel [open $log r]
         set text [read $channel]
         close $channel
-        if {[catch {read_log $text $expected} found]} {
+        if {[catch {read_log $text $expected $config $plan} found]} {
             error "$found, see $log"
         }
         return [dict merge $found [dict create folder $folder log $log]]
@@ -761,7 +783,7 @@ namespace eval chainbench {
             set plan [dict create stages 4 t1 $t1 t2 "" tend $tend tmax [expr {$tend / 1000.0}] \
                 ramp [expr {$tend / 1e5}]]
             set deck [deck $config $setup $plan 0 estimate.data $vectors]
-            set run [Run $config $deck estimate$attempt {}]
+            set run [Run $config $plan $deck estimate$attempt {}]
             set data [waveforms [file join [dict get $run folder] estimate.data] $vectors]
             set times [dict get $data time]
             set level [lrepeat [llength $times] $half]
@@ -914,7 +936,7 @@ namespace eval chainbench {
         set runs {}
         for {set attempt 1} {$attempt <= [dict get $config extensions] + 1} {incr attempt} {
             set plan [plan $config $delay $hold]
-            set run [Run $config [deck $config $setup $plan 1 chain.data $vectors] chain$attempt $expected]
+            set run [Run $config $plan [deck $config $setup $plan 1 chain.data $vectors] chain$attempt $expected]
             set seconds [expr {$seconds + [dict get $run seconds]}]
             lappend runs [dict get $run folder]
             set file [file join [dict get $run folder] chain.data]

@@ -60,16 +60,37 @@ namespace eval job {
         set channel [open $log r]
         set text [read $channel]
         close $channel
+        if {[catch {read_levels $text $vdd $stages $middle} result]} {
+            error "$result, see $log"
+        }
+        return $result
+    }
+
+    # Levels over VDD from the output of a levels run of a chain of stages.
+    proc read_levels {text vdd stages middle} {
+        set printed {}
+        foreach state {0 1} {
+            foreach stage [list $middle $stages] {
+                foreach rail {y yn} {lappend printed v(s${state}_$rail$stage)}
+            }
+        }
+        # Where gmin and source stepping both fail, ngspice takes the end of a
+        # short transient as the operating point, which for these chains is
+        # not settled, so the levels stay unsolved.
+        if {[regexp {source stepping failed} $text] && [regexp {Transient op finished} $text]} {
+            return [dict create unsolved "gmin and source stepping failed"]
+        }
         set values [dict create]
         foreach line [split $text \n] {
-            if {[regexp -nocase {error|failed} $line]} {error "ngspice reported \"[string trim $line]\", see $log"}
+            if {[regexp {^Warning: (Dynamic gmin|True gmin) stepping failed} [string trim $line]]} continue
+            if {[regexp -nocase {error|failed} $line]} {error "ngspice reported \"[string trim $line]\""}
             if {[regexp {^(v\(\S+\))\s*=\s*(\S+)$} [string trim $line] -> name value]} {
-                if {![string is double -strict $value]} {error "$name has no number (\"$value\"), see $log"}
+                if {![string is double -strict $value]} {error "$name has no number (\"$value\")"}
                 dict set values $name [expr {$value / $vdd}]
             }
         }
         foreach name $printed {
-            if {![dict exists $values $name]} {error "$name missing from the ngspice output, see $log"}
+            if {![dict exists $values $name]} {error "$name missing from the ngspice output"}
         }
         set result [dict create]
         foreach {key stage} [list end $stages mid $middle] {
@@ -141,10 +162,19 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 if {$kind eq "levels"} {
                     puts [job::levels $config]
                 } elseif {[catch {chainbench::detail [dict merge $config {extensions 1}]} detail]} {
-                    # a chain that does not settle is a result of the study,
-                    # not a failed job
-                    if {![string match "*did not settle*" $detail]} {error $detail}
-                    puts [dict create unsettled $detail]
+                    # a chain that does not settle, or stops at its count of
+                    # time points, is a result of the study, not a failed job
+                    if {[string match "*did not settle*" $detail]} {
+                        puts [dict create unsettled $detail]
+                    } elseif {[string match "*stopped at its limit*" $detail]} {
+                        puts [dict create stopped $detail]
+                    } elseif {[string match "ngspice exited with*" $detail]
+                            || [string match "ngspice did not run: child killed*" $detail]} {
+                        # a run that crashed or was ended from outside
+                        puts [dict create failed $detail]
+                    } else {
+                        error $detail
+                    }
                 } else {
                     set levels [chainbench::levels [chainbench::configure $config] [dict get $detail results]]
                     set power [chainbench::leakage $config $levels]

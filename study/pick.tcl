@@ -3,8 +3,11 @@ namespace eval pick {
     # A chain regenerates when both levels of its last measured stage lie at
     # least margin * VDD away from VDD/2 and neither is worse than halfway
     # along the chain. Levels are fractions of VDD; slack (a fraction of VDD)
-    # is the numerical noise allowed in the second test.
+    # is the numerical noise allowed in the second test. Unsolved levels do
+    # not regenerate.
     proc regenerates {levels margin {slack 0.001}} {
+        # levels whose operating point was not solved show nothing
+        if {[dict exists $levels unsolved]} {return 0}
         foreach name {low_end high_end low_mid high_mid} {
             if {![dict exists $levels $name]} {error "chain levels have no $name"}
             set value [dict get $levels $name]

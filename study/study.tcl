@@ -96,6 +96,12 @@ namespace eval study {
         if {[dict exists $chain unsettled]} {
             return [dict create note "tt chain unsettled"]
         }
+        if {[dict exists $chain stopped]} {
+            return [dict create note "tt chain stopped at its time-point limit"]
+        }
+        if {[dict exists $chain failed]} {
+            return [dict create note "tt chain run failed"]
+        }
         set power [dict get $chain power_mean]
         set delay [dict get $chain t_delay]
         set row [dict create t_delay $delay power $power \

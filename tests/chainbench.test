@@ -317,6 +317,28 @@ test chainbench-7.5 {no analysis time} -body {
     chainbench::read_log [read_case no_time.out] {}
 } -returnCodes error -result {no analysis time in the ngspice output, the run is cut short}
 
+# A plan of 3 ms at a 10 us maximum step allows 600 time points by default.
+set limit_plan {stages 4 t1 1e-3 t2 2e-3 tend 3e-3 tmax 1e-5 ramp 1e-5}
+
+test chainbench-7.6 {a run that reached the end of its plan, and one cut 0.1 us short at the limit} -body {
+    set config [chainbench::configure $short]
+    set good [string map {{time = } {time = }} [read_case good.out]]
+    list [dict get [chainbench::read_log "chain_last = 3.000000e-03\n$good" $names $config $limit_plan] seconds] \
+        [catch {chainbench::read_log "chain_last = 2.999900e-03\n$good" $names $config $limit_plan} message] $message
+} -result {41.0372 1 {flsl_inv_1 chain stopped at its limit of 600 time points, at 0.0029999 s of 0.003 s}}
+
+test chainbench-7.7 {a run without its end time, and one with a garbled end time} -body {
+    set config [chainbench::configure $short]
+    list [catch {chainbench::read_log [read_case good.out] $names $config $limit_plan} a] $a \
+        [catch {chainbench::read_log "chain_last = 3.0e-0x\n[read_case good.out]" $names $config $limit_plan} b] $b
+} -result {1 {no end time in the ngspice output, the run is cut short} 1 {no end time in the ngspice output, the run is cut short}}
+
+test chainbench-7.8 {the limit of a plan, and a limit that is no number} -body {
+    list [chainbench::limit [chainbench::configure $short] $limit_plan] \
+        [chainbench::limit [chainbench::configure [dict merge $short {points 1.5}]] $limit_plan] \
+        [catch {chainbench::configure [dict merge $short {points x}]} message] $message
+} -match glob -result {600 450 1 *points*}
+
 set vectors [chainbench::vectors [chainbench::configure $short]]
 
 test chainbench-7.6 {waveforms read} -body {
@@ -550,6 +572,10 @@ test chainbench-10.8 {inverter leakage against the sum of the source currents of
 test chainbench-10.9 {run folder in use} -body {
     chainbench::run $base
 } -returnCodes error -match glob -result {*base/estimate1: run folder exists already}
+
+test chainbench-10.11 {chain stopped at its limit of time points} -body {
+    chainbench::run [dict replace $short directory [folder stopped] points 0.1 delay [dict get $chain delay]]
+} -returnCodes error -match glob -result {flsl_inv_1 chain stopped at its limit of * time points, at * s of * s, see *chain1/chain.log}
 
 test chainbench-10.10 {chain that never settles} -body {
     chainbench::run [dict replace $short directory [folder unsettled] band 1e-12 extensions 0 \
