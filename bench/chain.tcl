@@ -610,10 +610,10 @@ namespace eval chainbench {
         lappend lines "set wr_singlescale"
         lappend lines "stop after [limit $config $plan]"
         lappend lines "tran $step [Number $tend] 0 $step"
+        lappend lines "rusage time"
         lappend lines "let chain_last = time\[length(time) - 1\]"
         lappend lines "print chain_last"
         lappend lines "wrdata $data [join $vectors]"
-        lappend lines "rusage time"
         lappend lines .endc
         lappend lines .end
         return [join $lines \n]\n
@@ -735,7 +735,8 @@ namespace eval chainbench {
             if {![regexp {chain_last\s*=\s*(\S+)} $text -> last] || ![string is double -strict $last]} {
                 error "no end time in the ngspice output, the run is cut short"
             }
-            if {$last < $tend * (1 - 1e-9)} {
+            # ngspice prints the end time to 6 digits
+            if {$last < $tend * (1 - 1e-5)} {
                 error "[dict get $config cell] chain stopped at its limit of [limit $config $plan] time points,\
                     at [Number $last] s of [Number $tend] s"
             }

@@ -56,7 +56,15 @@ namespace eval job {
             lappend lines ".nodeset [join $nodes]"
         }
         lappend lines .control op "print [join $printed]" .endc .end
-        set log [chain::ngspice [join $lines \n]\n [file join [dict get $config directory] levels] levels]
+        # A levels run whose folder holds the same deck and its output is not
+        # run again, so that a step of the study can be restarted.
+        set deck [join $lines \n]\n
+        set folder [file join [dict get $config directory] levels]
+        set log [file join $folder levels.log]
+        if {![file isfile $log] || [point::read_file [file join $folder levels.cir]] ne $deck} {
+            file delete -force [dict get $config directory]
+            set log [chain::ngspice $deck $folder levels]
+        }
         set channel [open $log r]
         set text [read $channel]
         close $channel
@@ -161,6 +169,7 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 set config [job::config $cell $sizes $process $vdd $temp $folder]
                 if {$kind eq "levels"} {
                     puts [job::levels $config]
+                } elseif {[file delete -force $folder] ne ""} {
                 } elseif {[catch {chainbench::detail [dict merge $config {extensions 1}]} detail]} {
                     # a chain that does not settle, or stops at its count of
                     # time points, is a result of the study, not a failed job

@@ -322,15 +322,15 @@ set limit_plan {stages 4 t1 1e-3 t2 2e-3 tend 3e-3 tmax 1e-5 ramp 1e-5}
 
 test chainbench-7.6 {a run that reached the end of its plan, and one cut 0.1 us short at the limit} -body {
     set config [chainbench::configure $short]
-    set good [string map {{time = } {time = }} [read_case good.out]]
-    list [dict get [chainbench::read_log "chain_last = 3.000000e-03\n$good" $names $config $limit_plan] seconds] \
-        [catch {chainbench::read_log "chain_last = 2.999900e-03\n$good" $names $config $limit_plan} message] $message
+    set good [read_case good.out]
+    list [dict get [chainbench::read_log "${good}chain_last = 3.000000e-03\n" $names $config $limit_plan] seconds] \
+        [catch {chainbench::read_log "${good}chain_last = 2.999900e-03\n" $names $config $limit_plan} message] $message
 } -result {41.0372 1 {flsl_inv_1 chain stopped at its limit of 600 time points, at 0.0029999 s of 0.003 s}}
 
 test chainbench-7.7 {a run without its end time, and one with a garbled end time} -body {
     set config [chainbench::configure $short]
     list [catch {chainbench::read_log [read_case good.out] $names $config $limit_plan} a] $a \
-        [catch {chainbench::read_log "chain_last = 3.0e-0x\n[read_case good.out]" $names $config $limit_plan} b] $b
+        [catch {chainbench::read_log "[read_case good.out]chain_last = 3.0e-0x\n" $names $config $limit_plan} b] $b
 } -result {1 {no end time in the ngspice output, the run is cut short} 1 {no end time in the ngspice output, the run is cut short}}
 
 test chainbench-7.8 {the limit of a plan, and a limit that is no number} -body {
