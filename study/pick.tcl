@@ -19,12 +19,14 @@ namespace eval pick {
     }
 
     # Least value of key among the rows whose accepted field is 1, as that
-    # row. Rows are dicts; the first of equal values wins.
+    # row. Rows are dicts; the first of equal values wins. A refused row
+    # need not have the key.
     proc least {rows key what} {
         set best ""
         foreach row $rows {
-            if {![dict exists $row $key] || ![dict exists $row accepted]} {error "$what row without $key or accepted: $row"}
+            if {![dict exists $row accepted]} {error "$what row without accepted: $row"}
             if {![dict get $row accepted]} continue
+            if {![dict exists $row $key]} {error "$what row without $key: $row"}
             set value [dict get $row $key]
             if {![string is double -strict $value]} {error "$what row with no number for $key: $row"}
             if {$best eq "" || $value < [dict get $best $key]} {set best $row}
