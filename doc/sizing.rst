@@ -85,10 +85,11 @@ With these values the stage delays hold still. On the 20-stage inverter chain at
 ten times lower abstol and chgtol moved none of the 44 stage delays (stages 5 to 15, both rails,
 both edges) by more than 0.07 %, and a ten times smaller maximum step moved none by more than
 0.31 %. T_f and T_r moved by 0.1 % at most. Tests chainbench-10.4 and 10.5 hold the same within
-1 % on a chain of 10 stages (stages 3 to 7 measured, T_f and T_r at stage 5) held for one chain
-delay after each edge, with the stage delay estimate of the 20-stage chain: at the tenfold smaller
-step that chain takes about a tenth of the 20-stage chain's time steps, which keeps the test
-within the time of CI.
+1 % on a chain of 10 stages (stages 3 to 7 measured, T_f and T_r at stage 5). Since they judge
+delays only, their runs and the reference are held for two chain delays after each edge with the
+settle band widened to half of VDD, and keep one stage delay estimate; this keeps the tests
+within the time of CI. The other chain tests run the 10-stage chain held for four chain delays,
+and the 20-stage chains run in sign-off.
 
 Figures
 ~~~~~~~
@@ -214,38 +215,67 @@ point takes about 13 s to build. Jobs run in their own processes, six at a time 
 (``study/pool.tcl``), each ngspice run with one thread in a run folder of its own under
 ``build/study/runs``.
 
+Running the study
+-----------------
+
+``make study`` runs the four steps in turn with ``tclsh study/study.tcl STEP`` (vopt, widths, map,
+recheck), outside CI. Each step first builds its size points, then runs the acceptance jobs (the
+chain operating points at ss, 0.9 times the supply and T_lim, or the T_min job), and runs the
+transient chain of the inverter at tt and 25 C only where a supply or point is accepted, since no
+other can be picked and the transient takes ten times as long. A chain job runs the chain bench
+with one hold extension at most; a chain that does not settle, stops at its count of time points
+(twice the span over the maximum step) or whose ngspice run fails is a row of the results with a
+note, not a failed step. A levels run whose folder holds the same deck and its output is read
+again instead of being run, so a step can be restarted. Every step writes a CSV file to
+``study/results`` and the same rows as an RST table to ``doc/sizing_STEP.rst``, each with a first
+line naming the command that wrote it.
+
+The runs below were made in a clone of this tree on the 8-core machine of this project, with one
+ngspice thread a run and four to eight jobs at a time, and figures are copied from the files the
+steps wrote.
+
 Step 1, V_opt
 -------------
 
-The first point has the start widths and lengths of the functional devices, headers of
-0.60/0.50 um (W/L) and footers of 0.60/0.13 um, because the start sizes collapse at T_lim. The
-LDP is the mean static power of one inverter stage in its two settled states times T_delay of the
-inverter chain at tt and 25 C. The power should come from all sources, but
-``chainbench::leakage`` counts only the power drawn from VDD so far, without the gate current that
-the input sources supply.
+The first point has the start widths and lengths of the functional devices (0.15/0.13 um),
+headers of 0.60/0.50 um (W/L) and footers of 0.60/0.13 um, because the start sizes collapse at
+T_lim. The LDP is the mean static power of one inverter in its two settled states times T_delay
+of the inverter chain at tt and 25 C. The power is the sum of V x I over all the sources of the
+cell, its held and switched inputs included (``chainbench::leakage``), with the inputs at the
+settled levels of stage 20; the inputs column is the input sources' share.
 
-A sweep of step 1 was started with ``tclsh study/study.tcl vopt 6`` in a working copy of this
-tree. Its acceptance jobs (the chain operating points at ss, 0.9 times each supply and 0 C) had
-finished up to 0.70 V when the sweep was stopped. Read from their logs by the rule above, the
-first point regenerates in every cell from 0.20 to 0.40 V, and from 0.45 V on flsl_oai21_1's low
-level ends above 30 % of VDD.
+.. include:: sizing_vopt.rst
 
-==========  ==================  ====================  ========
-Supply (V)  worst low, cell     lowest high (of VDD)  accepted
-==========  ==================  ====================  ========
-0.20        0.166, oai21        0.956                 yes
-0.25        0.176, oai21        0.968                 yes
-0.30        0.199, oai21        0.967                 yes
-0.35        0.231, oai21        0.962                 yes
-0.40        0.266, oai21        0.955                 yes
-0.45        0.302, oai21        0.945                 no
-0.50        0.335, oai21        0.933                 no
-0.60        0.388, oai21        0.895                 no
-0.70        0.416, oai21        0.832                 no
-==========  ==================  ====================  ========
+The table was written by ``tclsh study/study.tcl vopt 4``. V_opt is **0.30 V**, the least LDP
+(5.62e-18 J) among the accepted supplies 0.20 to 0.35 V. T_delay hardly changes over the
+accepted supplies (116 to 110 us), while the static power falls from 78 fW at 0.20 V to 50 fW at
+0.30 V and rises again at 0.35 V, where the input sources' share has grown from 10 to 27 fW.
 
-The chain runs of the same sweep took 520 to 585 s of ngspice analysis time each at 0.20 to 0.50
-V, and runs that did not settle in their first window were repeated (some chains at higher
-supplies ran over 50 minutes), so the sweep was stopped before its chain runs had finished, and no
-LDP or V_opt is given here yet. Steps 2
-and 3 (``tclsh study/study.tcl widths`` and ``map``) are written and have not been run.
+From 0.45 V on, a chain at ss, 0.9 times the supply and 0 C no longer regenerates; the cell named
+is the first of the five, in the order inv, nand2, nor2, aoi21, oai21, whose chain fails. At
+0.40 V every chain regenerates, but the tt chain run of the inverter stalled: in two runs the
+simulated time stayed at 6.06977 ms, 0.30 ms after the second input edge, for more than five
+minutes of CPU while the first 6.07 ms had taken three, and the run was ended from outside after
+554 s, so 0.40 V has no LDP and is not accepted. Its LDP is not needed for the pick to be
+right only if it lies above 5.62e-18 J; the trend from 0.30 to 0.35 V (power up 5 %, T_delay down
+1 %) points that way, but 0.40 V was not measured.
+
+The step's own pick then stopped on an error in ``pick::least``, which asked every row for an
+LDP, refused ones too; it was fixed (tests study-4.4 and 4.4a), and the later steps take V_opt
+from ``study/results/vopt.csv`` with the fixed pick.
+
+Step 2, W_NL and W_PL
+---------------------
+
+At V_opt, with the first point's headers and footers and lengths of 0.13 um, the functional
+widths W_NL and W_PL run over 0.15, 0.20, 0.30 and 0.45 um.
+
+.. include:: sizing_widths.rst
+
+The step was run beside step 1, at 0.30 V, through the same procedure as ``tclsh study/study.tcl
+widths`` (``study::widths 0.30 widths``, started from a script before step 1 had finished, once
+its finished chains had given 0.30 V the least LDP); step 1 then picked 0.30 V. Every point with
+W_PL of 0.30 or 0.45 um is refused at ss, 0.27 V and 0 C: a wider functional PMOS lifts the low
+level of the chains. The least LDP is at the start widths, **W_NL = W_PL = 0.15 um**; wider NMOS
+changes the LDP by up to 12 %, wider PMOS by about 50 %. The lengths stay at 0.13 um, since no
+run was made that could show a gain from longer functional devices.

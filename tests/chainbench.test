@@ -449,8 +449,22 @@ test chainbench-10.1 {ngspice not on PATH} -setup {
     array unset ::auto_execs
 } -returnCodes error -result {ngspice not found on PATH}
 
+# The chain runs here use 10 stages, half the devices of the bench's 20-stage
+# chain, held for four chain delays after each edge (the levels of this chain
+# settle in the window of that hold, not of a shorter one); the benches of
+# signoff/flsl.toml run the 20-stage chains.
+set ten [dict merge $base [dict create stages 10 first 3 last 7 middle 5 hold 4 directory [folder ten]]]
+
+# The tighter runs judge stage delays only, so they and their reference are
+# held for two chain delays, which keeps the switching of the last stage out
+# of the settle windows, with the settle band widened to half of VDD, and
+# keep the reference's stage delay estimate, so that only the tolerance or
+# the step changes. At the tenfold smaller step such a run takes about four
+# times the time steps of one 20-stage chain, on half the devices.
+set quick [dict merge $ten [dict create hold 2 band 0.5 extensions 0]]
+
 test chainbench-10.2 {inverter chain} -body {
-    set chain [chainbench::detail $base]
+    set chain [chainbench::detail $ten]
     dict keys [dict get $chain figures]
 } -result {low_end high_end low_mid high_mid regen_low regen_high tpd_fall tpd_rise t_f t_r t_delay settled}
 
@@ -482,34 +496,27 @@ proc moved {a b} {
     return $result
 }
 
-# The tighter runs are made on a chain of 10 stages held for one chain delay
-# after each edge, which costs a tenth of the 20-stage chain's time steps at
-# the tenfold smaller step. They keep the stage delay estimate of the
-# 20-stage inverter chain at tt 0.30 V 25 C, so that only the tolerance or
-# the step changes.
-set ten [dict merge $base [dict create stages 10 first 3 last 7 middle 5 hold 1]]
-
 test chainbench-10.4 {stage delays with tolerances lowered 10 times} -body {
-    set ten_run [chainbench::detail [dict replace $ten directory [folder ten] delay [dict get $chain delay]]]
-    set options [chain::scale [dict get $ten options] abstol 0.1]
+    set reference [chainbench::detail [dict replace $quick directory [folder reference] delay [dict get $chain delay]]]
+    set options [chain::scale [dict get $quick options] abstol 0.1]
     set options [chain::scale $options chgtol 0.1]
-    set tolerance_run [chainbench::detail [dict replace $ten options $options \
+    set tolerance_run [chainbench::detail [dict replace $quick options $options \
         directory [folder tolerance] delay [dict get $chain delay]]]
-    list [llength [lsearch -all -glob [dict keys [dict get $ten_run results]] d*]] [moved $ten_run $tolerance_run]
+    list [llength [lsearch -all -glob [dict keys [dict get $reference results]] d*]] [moved $reference $tolerance_run]
 } -result {20 {}}
 
 test chainbench-10.5 {stage delays with the maximum step lowered 10 times} -body {
-    set divisions [expr {10 * [dict get [chainbench::configure $ten] divisions]}]
-    set step_run [chainbench::detail [dict replace $ten divisions $divisions \
+    set divisions [expr {10 * [dict get [chainbench::configure $quick] divisions]}]
+    set step_run [chainbench::detail [dict replace $quick divisions $divisions \
         directory [folder step] delay [dict get $chain delay]]]
-    moved $ten_run $step_run
+    moved $reference $step_run
 } -result {}
 
 # The second reading interpolates with parabolas apart from the bench's
 # straight lines.
 test chainbench-10.6 {paper's delay read again from the waveforms} -body {
     set plan [dict get $chain plan]
-    set middle [dict get [chainbench::configure $base] middle]
+    set middle [dict get [chainbench::configure $ten] middle]
     set start [dict get $plan t[expr {[chainbench::falls y $middle 1] ? 1 : 2}]]
     set output [exec python3 [file join $root bench paper_delay.py] [dict get $chain data] \
         $start [dict get $plan tend] v(y[expr {$middle - 1}]) v(xs$middle.n_ld) \
@@ -521,7 +528,7 @@ test chainbench-10.6 {paper's delay read again from the waveforms} -body {
 } -result 1
 
 test chainbench-10.7 {leakage at the settled levels} -body {
-    set levels [chainbench::levels [chainbench::configure $base] [dict get $chain results]]
+    set levels [chainbench::levels [chainbench::configure $ten] [dict get $chain results]]
     set power [chainbench::leakage [dict replace $base directory [folder leakage]] $levels]
     list [expr {[dict get $power power_high] > 0}] [expr {[dict get $power power_low] > 0}] \
         [expr {abs([dict get $power power_mean] - ([dict get $power power_high] + [dict get $power power_low]) / 2) < 1e-20}]
@@ -570,8 +577,8 @@ test chainbench-10.8 {inverter leakage against the sum of the source currents of
 } -result {1 1 1}
 
 test chainbench-10.9 {run folder in use} -body {
-    chainbench::run $base
-} -returnCodes error -match glob -result {*base/estimate1: run folder exists already}
+    chainbench::run $ten
+} -returnCodes error -match glob -result {*ten/estimate1: run folder exists already}
 
 test chainbench-10.11 {chain stopped at its limit of time points} -body {
     chainbench::run [dict replace $short directory [folder stopped] points 0.1 delay [dict get $chain delay]]
