@@ -127,6 +127,43 @@ source [file join $root study limits.tcl]
 source [file join $root study pick.tcl]
 
 namespace eval job {
+    # The tt chain of a point: its figures and leakage, or why there are
+    # none. A folder that holds the result of a finished chain job gives it
+    # again, so that a step can be restarted; any other folder is emptied
+    # and run again.
+    proc chain {config folder} {
+        set saved [file join $folder result.txt]
+        if {[file isfile $saved]} {
+            return [string trim [point::read_file $saved]]
+        }
+        file delete -force $folder
+        if {[catch {chainbench::detail [dict merge $config {extensions 1}]} detail]} {
+            # a chain that does not settle, or stops at its count of time
+            # points, is a result of the study, not a failed job
+            if {[string match "*did not settle*" $detail]} {
+                set result [dict create unsettled $detail]
+            } elseif {[string match "*stopped at its limit*" $detail]} {
+                set result [dict create stopped $detail]
+            } elseif {[string match "ngspice exited with*" $detail]
+                    || [string match "ngspice did not run: child killed*" $detail]} {
+                # a run that crashed or was ended from outside
+                set result [dict create failed $detail]
+            } else {
+                error $detail
+            }
+        } else {
+            set levels [chainbench::levels [chainbench::configure $config] [dict get $detail results]]
+            set power [chainbench::leakage $config $levels]
+            set result [dict merge [dict get $detail figures] $power]
+        }
+        set channel [open $saved w]
+        puts $channel $result
+        close $channel
+        return $result
+    }
+}
+
+namespace eval job {
     # The cells in the order they are tried at each temperature, the
     # double-height ones first because they fail first.
     variable order {flsl_aoi21_1 flsl_oai21_1 flsl_nand2_1 flsl_nor2_1 flsl_inv_1}
@@ -169,25 +206,8 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
                 set config [job::config $cell $sizes $process $vdd $temp $folder]
                 if {$kind eq "levels"} {
                     puts [job::levels $config]
-                } elseif {[file delete -force $folder] ne ""} {
-                } elseif {[catch {chainbench::detail [dict merge $config {extensions 1}]} detail]} {
-                    # a chain that does not settle, or stops at its count of
-                    # time points, is a result of the study, not a failed job
-                    if {[string match "*did not settle*" $detail]} {
-                        puts [dict create unsettled $detail]
-                    } elseif {[string match "*stopped at its limit*" $detail]} {
-                        puts [dict create stopped $detail]
-                    } elseif {[string match "ngspice exited with*" $detail]
-                            || [string match "ngspice did not run: child killed*" $detail]} {
-                        # a run that crashed or was ended from outside
-                        puts [dict create failed $detail]
-                    } else {
-                        error $detail
-                    }
                 } else {
-                    set levels [chainbench::levels [chainbench::configure $config] [dict get $detail results]]
-                    set power [chainbench::leakage $config $levels]
-                    puts [dict merge [dict get $detail figures] $power]
+                    puts [job::chain $config $folder]
                 }
             }
             tmin {
