@@ -37,16 +37,20 @@ First review
      - Serious
      - The library states a measured T_min, and the slow corner is ss at T_min (GULLS architecture,
        Operating range). T_min is a criterion of the sizing sweeps.
-     - Chain regeneration bench over the stated temperature range, with the -40 C and 0 C runs kept
-       as listed misses. Not built yet, on the pending list.
+     - Chain bench (``bench/chain.tcl``), whose rows held both levels and the regeneration margins
+       at ss, 0.27 V and T_lim = 0 C on all five cells in a working copy at sized headers and
+       footers; the sizing study measured T_min = -10 C at the chosen sizes. The committed cells are
+       still at the start sizes and the benches are not in ``signoff/flsl.toml`` yet; the -40 C
+       runs are tests chainbench-11.1 to 11.5, listed misses (pending list).
    * - 2. 1.2 V is not an operating point
      - At tt 1.2 V 25 C the settled levels are 0.33 and 0.72 V, outside the 20/80 % slew thresholds.
        At ss 1.08 V 25 C the high level is 0.48 V, below VDD/2.
      - Serious
      - Liberty, logic and arcs only at the V_opt corners (0.30 V until the sweep sets V_opt). 1.2 V
        remains a DC leakage point. Levels and slew thresholds come from the settled 20-stage chain.
-     - ``signoff`` logic and arcs checks at the V_opt corners, and a 1.2 V DC leakage bench. Both
-       not built yet, on the pending list.
+     - ``signoff`` logic check at the V_opt corners (tt 0.30 V 25 C, ss 0.27 V 0 C), passing with
+       the levels of the chain bench. Arcs and the 1.2 V DC leakage bench are not built yet, on the
+       pending list.
    * - 3. Default gmin corrupts transients
      - A 30-stage chain at 0.3 V with gmin = 1e-12 crosses at stage 15 and stage 25 at the same
        237 us and ends at 0.106 V. With 1e-18 they cross at 822 and 1461 us and end at the DC level of
@@ -60,9 +64,9 @@ First review
        stage and the settled levels match the operating point. On that chain gmin from 1e-12 down
        to 1e-21 changed nothing by more than 0.001 %, so the failure seen in the review was not
        reproduced there. Single-stage delays of the short stages move by up to 3 % with tenfold
-       tighter tolerances and 7 % with a tenfold smaller maximum step (10 us base); those two cases
-       are listed misses until the chain bench, on the pending list, sets its step from the stage
-       delay.
+       tighter tolerances and 7 % with a tenfold smaller maximum step (10 us base). The chain bench
+       sets its step from the stage delay, and tests chainbench-10.4 and 10.5, which replace those
+       two listed misses, hold the stage delays within 1 %.
    * - 4. Inputs of double-height cells cannot cross the middle rail (superseded)
      - Every input of a double-height aoi22 gates devices in both rows. Metal1 across the VDD rail
        shorts, poly across the NWell tie forms a device, and OpenROAD routes to only one piece of a
@@ -134,7 +138,9 @@ Later cases
      - Serious
      - T_min and the fanout limit come from chains of every cell in its weakest input state, with
        each output loaded by the largest allowed number of real FLSL inputs.
-     - Not built yet. The rule is recorded on the pending list.
+     - The chain bench loads every stage output with the fanout limit's worth of the heaviest
+       input pair of the library, every cell in its weakest input state, and the sizing study's
+       acceptance and T_min use those chains (``study/job.tcl``, doc/sizing.rst).
    * - 2. Input levels for delay and leakage are undefined
      - The settled levels are not the rails (0.002 and 0.290 V at tt 0.30 V 25 C), and the plan does
        not say which levels a table point or a leakage state applies.
@@ -142,7 +148,9 @@ Later cases
      - The settled rising and falling edges of the chain are recorded per corner as a pair, with
        their skew and levels, and used unscaled for delay. Leakage inputs are held at the settled
        levels of that supply.
-     - Not built yet. The rule is recorded on the pending list.
+     - Leakage inputs are held at the settled levels of the chain (``chainbench::leakage``), and
+       the logic check drives inputs at the chain's worst levels. The recorded edges for the
+       characteriser are not built yet, on the pending list.
    * - 3. ngspice tolerances exceed FLSL currents and charges
      - By default abstol is 1 pA and chgtol 1e-14 C. flsl_inv_1 draws 69 fA from VDD at 0.3 V, and a
        node swinging 0.3 V holds less than chgtol for any capacitance under 33 fF.
@@ -162,7 +170,9 @@ Later cases
      - One numeric temperature limit, no higher than 25 C, is fixed before the study. A supply or
        width pair is accepted only if it regenerates there at ss and 0.9 times the candidate supply.
        The measured T_min is reported afterwards.
-     - Not built yet. The rule is recorded on the pending list.
+     - T_lim = 0 C and the other limits are fixed in ``study/limits.tcl``; supplies and points are
+       accepted at ss, 0.9 times the supply and T_lim, and T_min is measured afterwards (-10 C at the
+       chosen sizes).
    * - 5. The block can pass at V_blk without a run at V_opt
      - V_blk differs from V_opt when the kit flip-flop fails at the slow corner, and then every
        acceptance row of the block comes from V_blk.

@@ -279,3 +279,136 @@ W_PL of 0.30 or 0.45 um is refused at ss, 0.27 V and 0 C: a wider functional PMO
 level of the chains. The least LDP is at the start widths, **W_NL = W_PL = 0.15 um**; wider NMOS
 changes the LDP by up to 12 %, wider PMOS by about 50 %. The lengths stay at 0.13 um, since no
 run was made that could show a gain from longer functional devices.
+
+Step 3, headers and footers
+---------------------------
+
+The map runs over W_NH of 0.30, 0.60, 1.20 and 2.40 um, L_NH of 0.13, 0.50 and 1.00 um and W_PF of
+0.30, 0.60, 1.20 and 2.40 um (48 points), with the functional sizes of step 2, L_PF = 0.13 um and
+V_opt = 0.30 V. A point's T_min job bisects the 5 C steps from 25 C down to -40 C from T_lim
+(``pick::bisect``): at each temperature the chains of the five cells, double-height first, are
+solved at ss and 0.27 V until one does not regenerate. A point is accepted when T_min is at most
+T_lim = 0 C, and only accepted points get a tt chain and an LDP.
+
+The step was started with ``tclsh study/study.tcl map 8`` and stopped unfinished after 38 of its
+48 T_min jobs had started: the chain operating points of the wide headers at cold temperatures
+took 150 to 450 s each, against about 20 s at the first point, and the step would have run past
+the time of this release. The map step writes its tables only at its end, so it wrote none. The
+rows below are what its finished jobs gave: the T_min of each point was printed by running
+``tclsh study/job.tcl tmin`` again on the point, which read every chain operating point back from
+the step's run folders without running one, and the tt chains were run by the same chain job
+(``tclsh study/job.tcl chain``) into the folders that the step uses, from the point list of the
+step, for the accepted points whose T_min was known; the six whose chains had ended by the choice
+are given. No point with W_NH = 2.40 um has a T_min, nor four others (0.60/1.00 um headers with
+2.40 um footers, 1.20/0.50 um headers with 2.40 um footers, 1.20/1.00 um headers with 1.20 and
+2.40 um footers).
+
+=====  =====  =====  ==========  ========  =========  =========  =========
+W_NH   L_NH   W_PF   T_min (C)   accepted  T_delay    power      LDP (J)
+=====  =====  =====  ==========  ========  =========  =========  =========
+0.30   0.13   any    above 25    no
+0.30   0.50   0.30   0           yes       140.9 us   34.7 fW    4.89e-18
+0.30   0.50   0.60   -10         yes       99.2 us    46.5 fW    4.61e-18
+0.30   0.50   1.20   -5          yes       running
+0.30   0.50   2.40   5           no
+0.30   1.00   0.30   0           yes       154.9 us   35.8 fW    5.54e-18
+0.30   1.00   0.60   -10         yes       108.6 us   47.4 fW    5.15e-18
+0.30   1.00   1.20   -10         yes       88.6 us    69.6 fW    6.16e-18
+0.30   1.00   2.40   -5          yes       running
+0.60   0.13   any    above 25    no
+0.60   0.50   0.30   0           yes       161.7 us   38.8 fW    6.28e-18
+0.60   0.50   0.60   -10         yes       running
+0.60   0.50   1.20   -10         yes       not run
+0.60   0.50   2.40   -5          yes       not run
+0.60   1.00   0.30   5           no
+0.60   1.00   0.60   -5          yes       not run
+0.60   1.00   1.20   -20         yes       not run
+1.20   0.13   0.30   15          no
+1.20   0.13   0.60   25          no
+1.20   0.13   1.20   above 25    no
+1.20   0.13   2.40   above 25    no
+1.20   0.50   0.30   5           no
+1.20   0.50   0.60   -10         yes       not run
+1.20   0.50   1.20   -10         yes       not run
+1.20   1.00   0.30   5           no
+1.20   1.00   0.60   -5          yes       not run
+=====  =====  =====  ==========  ========  =========  =========  =========
+
+Header length is the strongest lever, as the design review found: no point with 0.13 um headers
+is accepted, and at W_NH = 0.30 or 0.60 um none regenerates even at 25 C. Footers of 0.60 um or
+wider gain 5 to 10 C over 0.30 um ones, up to 2.40 um footers, which lose 5 to 10 C again. Wider
+headers cost LDP (6.28 against 4.89e-18 J at 0.60 against 0.30 um), and so do longer ones
+(5.54 against 4.89e-18 J). The coldest point measured is W_NH = 0.60, L_NH = 1.00 and
+W_PF = 1.20 um, with T_min = -20 C; its LDP was not measured.
+
+Chosen sizes
+------------
+
+The chosen point is the least LDP among the measured accepted points: **W_NH = 0.30 um,
+L_NH = 0.50 um, W_PF = 0.60 um** (L_PF = 0.13 um), with W_NL = W_PL = 0.15 um and 0.13 um
+functional lengths. At V_opt its inverter chain has T_delay = 99.2 us and a mean static power of
+46.5 fW from all sources (20.5 fW of it from the inputs), an LDP of 4.61e-18 J, and it has
+T_min = -10 C. Built at these sizes in a working copy, the cells are 22, 29, 30 and 34 sites wide
+(flsl_inv_1, flsl_nand2_1, flsl_nor2_1, both double-height cells), 39.9, 52.6, 54.4 and 123.4 um2,
+against 13, 19, 20 and 21 sites at the start sizes; the 0.50 um header length and the 0.60 um
+footers, drawn as two fingers, take the extra sites. ``signoff run signoff/flsl.toml`` on that
+copy, with the corners below, passed drc, lvs, pex, lef, original, rebuilt, routed, abutment and
+logic on all five cells; it was stopped in its spec check.
+
+The chosen sizes are not in ``cells/sizing.tcl`` on main yet. Regenerated at them, 58 tests of
+``tests/layout.test``, ``gds.test``, ``schematic.test``, ``circuit.test`` and ``lef.test`` fail,
+because they hold the widths, device lists and shapes of the start sizes as expected values; the
+committed cells stay at the start sizes until those tests are rewritten (pending list,
+gulls:study:regenerate).
+
+The pick stands on the measured points only: the three
+accepted points whose chains were still running, the seven accepted points without a chain and
+the sixteen without a T_min could lie lower, and the repetition of step 1 at the chosen sizes
+was not run. Both are on ``signoff/pending`` (gulls:study:map).
+
+Operating range
+---------------
+
+At the chosen sizes the library regenerates at ss and 0.27 V from T_min = -10 C upward, with
+every cell in its weakest input state and fanout 3 (the T_min job of the point). Below that the
+chains fail: at -40 C the chain operating points of flsl_inv_1 and flsl_nor2_1 collapse (low and
+high level on the wrong sides of VDD/2) and those of the other three cells are left unsolved.
+Those five -40 C runs of the chain bench are tests chainbench-11.1 to 11.5, listed as misses; the
+transient runs themselves have not been made.
+
+Corners and levels
+------------------
+
+``signoff/flsl.toml`` runs tt at V_opt = 0.30 V and 25 C, and ss at 0.9 V_opt = 0.27 V and
+T_lim = 0 C. Five chain benches, one a cell, run the 20-stage chains on the extracted netlists at
+both corners, and twenty spec rows bound low_end at 0.30 at most, high_end at 0.70 at least and
+both regeneration margins at -0.001 at least (the study's slack of 0.1 % of VDD, the settle band).
+With the cells at the map's point of 0.30/0.50 um headers and 0.30/0.13 um footers,
+``signoff run signoff/flsl.toml --only spec`` in this tree passed all twenty rows; the slowest
+chains took 790 s of ngspice time, the ten 6860 s, with eight at a time on eight busy cores.
+
+=============  =============  ==============  ===================  ===================
+Cell           low_end, tt    low_end, ss     high_end, tt         high_end, ss
+=============  =============  ==============  ===================  ===================
+flsl_inv_1     0.0120         0.182           0.998                0.978
+flsl_nand2_1   0.0275         0.226           0.994                0.961
+flsl_nor2_1    0.0274         0.227           0.994                0.959
+flsl_aoi21_1   0.0339         0.263           0.994                0.956
+flsl_oai21_1   0.0339         0.262           0.994                0.956
+=============  =============  ==============  ===================  ===================
+
+The benches and rows are not in ``signoff/flsl.toml`` on main, because the committed cells are at
+the start sizes, whose chains collapse at ss and T_lim (pending list, gulls:bench:chain); the
+entries are those of this section, one ``[[bench]]`` with ``command = "tclsh bench/chain.tcl
+CELL"`` and all five cells listed a cell, and four ``[[spec]]`` rows a bench.
+
+The logic check drives every input at the worst settled chain levels of the library at either
+corner, 0.27 and 0.95 of VDD (0.263 of flsl_aoi21_1 and 0.956 of flsl_oai21_1 at ss in the table
+above, rounded outward), and requires each output within the regeneration limit, 0.30 and 0.70 of
+VDD. ``signoff run signoff/flsl.toml --only logic`` passed all 21 items with these levels both at
+the chosen sizes and with the committed cells at the start sizes. Outputs
+with their own chain's levels as bounds do not hold: driven on all inputs at 0.27 of VDD, the low
+outputs of flsl_aoi21_1 and flsl_oai21_1 settle at 0.27 to 0.29 of VDD at ss, above their chains'
+0.263, because the chain bench holds the side inputs of a stage at the rails while the logic check
+drives them at the chain's levels. A vector lasts 100 ms: with 1 ms and 20 ms the slow outputs at
+ss had not settled.

@@ -589,5 +589,24 @@ test chainbench-10.10 {chain that never settles} -body {
         delay [dict get $chain delay]]
 } -returnCodes error -match glob -result {flsl_inv_1 chain did not settle with holds of up to 3 chain delays (1 runs): the last 200 samples of * spread over more than 1e-12 of VDD}
 
+# CHAINS BELOW T_LIM
+# A known miss is listed but not run unless asked for with -constraints knownMiss.
+testConstraint knownMiss [expr {"knownMiss" in [tcltest::configure -constraints]}]
+
+# At the sizes that the study chose, the chain operating points of the study
+# put every cell's chain out of regeneration at ss, 0.27 V and -40 C:
+# flsl_inv_1 and flsl_nor2_1 collapse, and the other three leave no solved
+# operating point (doc/sizing.rst, Operating range); the committed start
+# sizes collapse already at T_lim. The transient chain runs below have not
+# been run; they are the -40 C runs of the chain bench, listed as misses.
+foreach {number cell} {1 flsl_inv_1 2 flsl_nand2_1 3 flsl_nor2_1 4 flsl_aoi21_1 5 flsl_oai21_1} {
+    test chainbench-11.$number "$cell chain regenerates at ss, 0.27 V and -40 C" -constraints knownMiss -body {
+        set figures [chainbench::run [dict create cell $cell netlist $extracted process ss vdd 0.27 temp -40 \
+            directory [folder cold_$cell] options $options]]
+        dict with figures {}
+        expr {$low_end <= 0.30 && $high_end >= 0.70 && $regen_low >= -0.001 && $regen_high >= -0.001}
+    } -result 1
+}
+
 file delete -force $scratch
 cleanupTests
