@@ -298,8 +298,11 @@ rows below are what its finished jobs gave: the T_min of each point was printed 
 ``tclsh study/job.tcl tmin`` again on the point, which read every chain operating point back from
 the step's run folders without running one, and the tt chains were run by the same chain job
 (``tclsh study/job.tcl chain``) into the folders that the step uses, from the point list of the
-step, for the accepted points whose T_min was known; the six whose chains had ended by the choice
-are given. No point with W_NH = 2.40 um has a T_min, nor four others (0.60/1.00 um headers with
+step, for the accepted points whose T_min was known; eight chains ended, one stalled in ngspice
+(simulated time held at 7.87 ms for over 20 minutes, as at 0.40 V in step 1) and was ended from
+outside, and two were stopped unfinished when the runs were ended for this release. The chain of
+0.60/0.50 um headers with 0.60 um footers, the first point of steps 1 and 2, gave the same LDP as
+step 1 at 0.30 V (5.617e-18 J), a check that the map's chain runs match step 1's. No point with W_NH = 2.40 um has a T_min, nor four others (0.60/1.00 um headers with
 2.40 um footers, 1.20/0.50 um headers with 2.40 um footers, 1.20/1.00 um headers with 1.20 and
 2.40 um footers).
 
@@ -309,17 +312,17 @@ W_NH   L_NH   W_PF   T_min (C)   accepted  T_delay    power      LDP (J)
 0.30   0.13   any    above 25    no
 0.30   0.50   0.30   0           yes       140.9 us   34.7 fW    4.89e-18
 0.30   0.50   0.60   -10         yes       99.2 us    46.5 fW    4.61e-18
-0.30   0.50   1.20   -5          yes       running
+0.30   0.50   1.20   -5          yes       stalled
 0.30   0.50   2.40   5           no
 0.30   1.00   0.30   0           yes       154.9 us   35.8 fW    5.54e-18
 0.30   1.00   0.60   -10         yes       108.6 us   47.4 fW    5.15e-18
 0.30   1.00   1.20   -10         yes       88.6 us    69.6 fW    6.16e-18
-0.30   1.00   2.40   -5          yes       running
+0.30   1.00   2.40   -5          yes       87.7 us    112 fW     9.82e-18
 0.60   0.13   any    above 25    no
 0.60   0.50   0.30   0           yes       161.7 us   38.8 fW    6.28e-18
-0.60   0.50   0.60   -10         yes       running
-0.60   0.50   1.20   -10         yes       not run
-0.60   0.50   2.40   -5          yes       not run
+0.60   0.50   0.60   -10         yes       111.4 us   50.4 fW    5.62e-18
+0.60   0.50   1.20   -10         yes       stopped
+0.60   0.50   2.40   -5          yes       stopped
 0.60   1.00   0.30   5           no
 0.60   1.00   0.60   -5          yes       not run
 0.60   1.00   1.20   -20         yes       not run
@@ -361,9 +364,9 @@ because they hold the widths, device lists and shapes of the start sizes as expe
 committed cells stay at the start sizes until those tests are rewritten (pending list,
 gulls:study:regenerate).
 
-The pick stands on the measured points only: the three
-accepted points whose chains were still running, the seven accepted points without a chain and
-the sixteen without a T_min could lie lower, and the repetition of step 1 at the chosen sizes
+The pick stands on the measured points only: the
+accepted point whose chain stalled, the seven accepted points without a chain and the sixteen
+without a T_min could lie lower, and the repetition of step 1 at the chosen sizes
 was not run. Both are on ``signoff/pending`` (gulls:study:map).
 
 Operating range
