@@ -537,22 +537,22 @@ test chainbench-10.7 {leakage at the settled levels} -body {
 # A second reading of the leakage: the same cell and levels in a deck written
 # here, with one supply for all of it, and the power summed from the source
 # currents that ngspice prints for an operating point.
-proc hand_power {cell ports levels vdd} {
+proc source_power {cell ports levels vdd} {
     global extracted
-    set lines [list "* $cell power by hand" ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
+    set lines [list "* $cell power from its source currents" ".lib $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt" \
         ".temp 25" ".include $extracted/$cell.spice" ".options gmin=1e-18 abstol=1e-16"]
     lappend lines "vsup sup 0 $vdd" "vpin pin 0 [dict get $levels pin]" "vpinn pinn 0 [dict get $levels pinn]"
     lappend lines "xcell $ports $cell" .control op "print i(vsup) i(vpin) i(vpinn)" .endc .end
-    set directory [folder hand_$cell]
+    set directory [folder sources_$cell]
     file mkdir $directory
-    set channel [open $directory/hand.cir w]
+    set channel [open $directory/sources.cir w]
     puts $channel [join $lines \n]
     close $channel
     file copy $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $directory/.spiceinit
     set here [pwd]
     cd $directory
     try {
-        set text [exec env SPICE_USERINIT_DIR=$directory OMP_NUM_THREADS=1 ngspice -b hand.cir 2>@1]
+        set text [exec env SPICE_USERINIT_DIR=$directory OMP_NUM_THREADS=1 ngspice -b sources.cir 2>@1]
     } finally {
         cd $here
     }
@@ -569,10 +569,10 @@ proc hand_power {cell ports levels vdd} {
 
 test chainbench-10.8 {inverter leakage against the sum of the source currents of a separate operating point} -body {
     set levels {y_low 0.004 y_high 0.28 yn_low 0.006 yn_high 0.29}
-    set power [chainbench::leakage [dict replace $base directory [folder leakage_hand]] $levels]
+    set power [chainbench::leakage [dict replace $base directory [folder leakage_sources]] $levels]
     # state high: A at y_high, A_N at yn_low
-    set hand [hand_power flsl_inv_1 {pin pinn y yn sup 0} {pin 0.28 pinn 0.006} 0.30]
-    list [chain::within [dict get $power power_high] $hand 0.01] [expr {[dict get $power inputs_high] > 0}] \
+    set summed [source_power flsl_inv_1 {pin pinn y yn sup 0} {pin 0.28 pinn 0.006} 0.30]
+    list [chain::within [dict get $power power_high] $summed 0.01] [expr {[dict get $power inputs_high] > 0}] \
         [expr {[dict get $power inputs_high] < [dict get $power power_high]}]
 } -result {1 1 1}
 
