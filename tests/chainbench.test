@@ -552,7 +552,7 @@ proc source_power {cell ports levels vdd} {
     set here [pwd]
     cd $directory
     try {
-        set text [exec env SPICE_USERINIT_DIR=$directory OMP_NUM_THREADS=1 ngspice -b sources.cir 2>@1]
+        set text [exec env PDK_ROOT=$::env(PDK_ROOT) PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$directory OMP_NUM_THREADS=1 ngspice -b sources.cir 2>@1]
     } finally {
         cd $here
     }
