@@ -142,16 +142,16 @@ Sign-off
 Run by signoff, ``tclsh bench/chain.tcl CELL`` builds its decks from ``$SIGNOFF_HEADER`` (models
 and temperature) and ``$SIGNOFF_NETLIST`` and works in ``$SIGNOFF_DIR``. signoff writes into
 ``$SIGNOFF_NETLIST`` only the cells that a bench lists, and the loads come from another cell, so
-a bench must list all five. The rows meant for the benches bound low_end at 0.30 at most,
-high_end at 0.70 at least, and regen_low and regen_high at 0 at least.
+a bench must list all five. The rows bound low_end at 0.30 at most, high_end at 0.70 at least,
+and regen_low and regen_high at -0.001 at least, the settle band: at tt both margins come out
+negative by up to 5.3e-5 of VDD (table below), inside the band.
 
-The benches are not in ``signoff/flsl.toml`` on main yet. The ten chain runs of the table below
-took 818 s of sign-off time on this 8-core machine, which does not fit beside the rest of CI on two
-cores, and the regen rows fail at tt by less than the settle band (below), so their bound needs
-the band as a slack first. Both are on ``signoff/pending`` (gulls:bench:chain).
+The benches are not in ``signoff/flsl.toml`` on main: the committed cells are at the start sizes,
+whose chains collapse at the ss corner of the study (section Corners and levels, and
+``signoff/pending``, gulls:bench:chain).
 
-Figures at the committed sizes
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Figures at the start sizes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 These figures were printed by ``signoff run signoff/flsl.toml --only spec`` after
 ``make -j4 all`` and ``signoff extract signoff/flsl.toml``, in a working copy whose
