@@ -5,7 +5,7 @@ namespace eval sizing {
     variable W_PL   0.15   ;# functional PMOS
     variable L_PL   0.13
     variable W_NH   0.30   ;# NMOS headers
-    variable L_NH   0.13
-    variable W_PF   0.30   ;# PMOS footers
+    variable L_NH   0.50
+    variable W_PF   0.60   ;# PMOS footers
     variable L_PF   0.13
 }

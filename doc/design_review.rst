@@ -39,9 +39,9 @@ First review
        Operating range). T_min is a criterion of the sizing sweeps.
      - Chain bench (``bench/chain.tcl``), whose rows held both levels and the regeneration margins
        at ss, 0.27 V and T_lim = 0 C on all five cells in a working copy at sized headers and
-       footers; the sizing study measured T_min = -10 C at the chosen sizes. The committed cells are
-       still at the start sizes and the benches are not in ``signoff/flsl.toml`` yet; the -40 C
-       runs are tests chainbench-11.1 to 11.5, listed misses (pending list).
+       footers; the sizing study measured T_min = -10 C at the chosen sizes, at which the cells
+       are drawn. The benches are not in ``signoff/flsl.toml`` yet; the -40 C runs are tests
+       chainbench-11.1 to 11.5, listed misses (pending list).
    * - 2. 1.2 V is not an operating point
      - At tt 1.2 V 25 C the settled levels are 0.33 and 0.72 V, outside the 20/80 % slew thresholds.
        At ss 1.08 V 25 C the high level is 0.48 V, below VDD/2.

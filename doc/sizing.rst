@@ -46,12 +46,13 @@ Loads
 
 The loads are instances of the heaviest input pair of the library, the pair whose devices have the
 largest gate area (the sum of W x L over the devices that the pin and its complement gate in the
-extracted netlist). At the committed sizes every input pair of the five cells gates the same
+extracted netlist). At the start sizes every input pair of the five cells gates the same
 0.234 um2, a functional NMOS and PMOS and a header and a footer on each pin. The wiring
 capacitance of the pair in the same netlist then decides. That is B of flsl_nor2_1, with 3.68 fF
 on B and B_N, ahead of A1 of flsl_aoi21_1 and flsl_oai21_1 with 3.52 fF. The load's other input
 is held in the state that the rule above picks for B (A low, A_N high), so every load switches
-with the chain. At fanout 3 each output pair drives two loads besides the next stage, and the
+with the chain. At the chosen sizes every pair gates 0.534 um2 and the load is A1 of
+flsl_aoi21_1, its other inputs held as in the table above (test chainbench-9.2). At fanout 3 each output pair drives two loads besides the next stage, and the
 end stage carries the same two loads.
 
 Stimulus and time step
@@ -146,8 +147,7 @@ a bench must list all five. The rows bound low_end at 0.30 at most, high_end at 
 and regen_low and regen_high at -0.001 at least, the settle band: at tt both margins come out
 negative by up to 5.3e-5 of VDD (table below), inside the band.
 
-The benches are not in ``signoff/flsl.toml`` on main: the committed cells are at the start sizes,
-whose chains collapse at the ss corner of the study (section Corners and levels, and
+The benches are not in ``signoff/flsl.toml`` on main yet (section Corners and levels, and
 ``signoff/pending``, gulls:bench:chain).
 
 Figures at the start sizes
@@ -351,18 +351,18 @@ The chosen point is the least LDP among the measured accepted points: **W_NH = 0
 L_NH = 0.50 um, W_PF = 0.60 um** (L_PF = 0.13 um), with W_NL = W_PL = 0.15 um and 0.13 um
 functional lengths. At V_opt its inverter chain has T_delay = 99.2 us and a mean static power of
 46.5 fW from all sources (20.5 fW of it from the inputs), an LDP of 4.61e-18 J, and it has
-T_min = -10 C. Built at these sizes in a working copy, the cells are 22, 29, 30 and 34 sites wide
+T_min = -10 C. The cells are regenerated at these sizes: 22, 29, 30 and 34 sites wide
 (flsl_inv_1, flsl_nand2_1, flsl_nor2_1, both double-height cells), 39.9, 52.6, 54.4 and 123.4 um2,
 against 13, 19, 20 and 21 sites at the start sizes; the 0.50 um header length and the 0.60 um
-footers, drawn as two fingers, take the extra sites. ``signoff run signoff/flsl.toml`` on that
-copy, with the corners below, passed drc, lvs, pex, lef, original, rebuilt, routed, abutment and
-logic on all five cells; it was stopped in its spec check.
+footers, drawn as two fingers, take the extra sites. ``signoff run signoff/flsl.toml`` in a working
+copy at these sizes, with the corners below, passed drc, lvs, pex, lef, original, rebuilt, routed,
+abutment and logic on all five cells; it was stopped in its spec check. The CI run of this
+release repeats those checks on a clean clone.
 
-The chosen sizes are not in ``cells/sizing.tcl`` on main yet. Regenerated at them, 58 tests of
-``tests/layout.test``, ``gds.test``, ``schematic.test``, ``circuit.test`` and ``lef.test`` fail,
-because they hold the widths, device lists and shapes of the start sizes as expected values; the
-committed cells stay at the start sizes until those tests are rewritten (pending list,
-gulls:study:regenerate).
+The generator tests hold widths, device lists and shapes of the start sizes as expected values,
+so they name ``tests/cases/start_sizes.tcl`` in the FLSL_SIZING variable, which the generators
+read in place of ``cells/sizing.tcl``; the tests that compare committed views with fresh ones
+run at the committed sizes.
 
 The pick stands on the measured points only: the
 accepted point whose chain stalled, the seven accepted points without a chain and the sixteen
@@ -373,9 +373,10 @@ Operating range
 ---------------
 
 At the chosen sizes the library regenerates at ss and 0.27 V from T_min = -10 C upward, with
-every cell in its weakest input state and fanout 3 (the T_min job of the point). Below that the
-chains fail: at -40 C the chain operating points of flsl_inv_1 and flsl_nor2_1 collapse (low and
-high level on the wrong sides of VDD/2) and those of the other three cells are left unsolved.
+every cell in its weakest input state and fanout 3 (the T_min job of the point); at -15 C a
+chain fails. At -40 C the chain operating points were solved at the map's point with 0.30 um
+footers, one step narrower: those of flsl_inv_1 and flsl_nor2_1 collapse (low and high level on
+the wrong sides of VDD/2) and those of the other three cells are left unsolved.
 Those five -40 C runs of the chain bench are tests chainbench-11.1 to 11.5, listed as misses; the
 transient runs themselves have not been made.
 
@@ -400,16 +401,17 @@ flsl_aoi21_1   0.0339         0.263           0.994                0.956
 flsl_oai21_1   0.0339         0.262           0.994                0.956
 =============  =============  ==============  ===================  ===================
 
-The benches and rows are not in ``signoff/flsl.toml`` on main, because the committed cells are at
-the start sizes, whose chains collapse at ss and T_lim (pending list, gulls:bench:chain); the
-entries are those of this section, one ``[[bench]]`` with ``command = "tclsh bench/chain.tcl
-CELL"`` and all five cells listed a cell, and four ``[[spec]]`` rows a bench.
+The benches and rows are not in ``signoff/flsl.toml`` on main: at the chosen sizes (0.60 um
+footers) their run was stopped unfinished, and they were not added before the release's CI run
+(pending list, gulls:bench:chain). The entries are those of this section, one ``[[bench]]`` with
+``command = "tclsh bench/chain.tcl CELL"`` and all five cells listed a cell, and four ``[[spec]]``
+rows a bench.
 
 The logic check drives every input at the worst settled chain levels of the library at either
 corner, 0.27 and 0.95 of VDD (0.263 of flsl_aoi21_1 and 0.956 of flsl_oai21_1 at ss in the table
 above, rounded outward), and requires each output within the regeneration limit, 0.30 and 0.70 of
-VDD. ``signoff run signoff/flsl.toml --only logic`` passed all 21 items with these levels both at
-the chosen sizes and with the committed cells at the start sizes. Outputs
+VDD. ``signoff run signoff/flsl.toml --only logic`` passed all 21 items with these levels at the
+chosen sizes, and also with the cells at the start sizes. Outputs
 with their own chain's levels as bounds do not hold: driven on all inputs at 0.27 of VDD, the low
 outputs of flsl_aoi21_1 and flsl_oai21_1 settle at 0.27 to 0.29 of VDD at ss, above their chains'
 0.263, because the chain bench holds the side inputs of a stage at the rails while the logic check

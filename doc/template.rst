@@ -409,9 +409,10 @@ or under Act.d, or whose gap is not between the second and the last-but-second c
 mirror the rails, NWell, pSD bands and ties about each row line. gdscheck also checks each middle
 gap's cut and crossing places and fails any Metal2 or Via1 shape in a cell.
 
-At the present sizes both cells are 21 sites wide. Three crossing zones (one crossing at the left
-end, two in one gap near the middle and one at the right end) take most of the width that the
-groups leave free, so the cells are wider than their groups alone would need.
+At the start sizes (0.30/0.13 um headers and footers) both cells are 21 sites wide, and three
+crossing zones (one crossing at the left end, two in one gap near the middle and one at the right
+end) take most of the width that the groups leave free, so the cells are wider than their groups
+alone would need. At the sizes that the sizing study chose they are 34 sites wide.
 
 Views written by Magic
 ----------------------

@@ -1,6 +1,8 @@
 set flsl_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $flsl_root tech template.tcl]
-source [file join $flsl_root cells sizing.tcl]
+# FLSL_SIZING names another sizing file, as the tests do to hold their
+# expected values at the start sizes.
+source [expr {[info exists ::env(FLSL_SIZING)] ? $::env(FLSL_SIZING) : [file join $flsl_root cells sizing.tcl]}]
 source [file join $flsl_root scripts circuit.tcl]
 source [file join $flsl_root layout route.tcl]
 

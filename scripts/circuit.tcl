@@ -1,6 +1,9 @@
 # Sizing and the template must land in ::sizing and ::template even when this
 # file is sourced from a proc
-uplevel #0 [list source [file join [file dirname [file dirname [file normalize [info script]]]] cells sizing.tcl]]
+# FLSL_SIZING names another sizing file, as the tests do to hold their
+# expected values at the start sizes.
+uplevel #0 [list source [expr {[info exists ::env(FLSL_SIZING)] ? $::env(FLSL_SIZING)
+    : [file join [file dirname [file dirname [file normalize [info script]]]] cells sizing.tcl]}]]
 if {[info commands ::template::rule] eq ""} {
     uplevel #0 [list source [file join [file dirname [file dirname [file normalize [info script]]]] tech template.tcl]]
 }

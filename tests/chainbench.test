@@ -404,7 +404,7 @@ test chainbench-9.2 {load pin at the committed sizes} -body {
     set setup [chainbench::setup [chainbench::configure $base]]
     list [dict get $setup load] [dict get $setup pin] [format %.4f [dict get $setup load_area]] \
         [dict get $setup load_held]
-} -result {flsl_nor2_1 B 0.2340 {A 0}}
+} -result {flsl_aoi21_1 A1 0.5340 {A2 1 B1 0}}
 
 test chainbench-9.3 {deck of a short chain} -body {
     set config [chainbench::configure $short]
@@ -421,11 +421,11 @@ test chainbench-9.3 {deck of a short chain} -body {
     {VIN y0 0 pwl(0 0 0.001 0 0.00101 0.30 0.002 0.30 0.00201 0)} \
     {VIN_N yn0 0 pwl(0 0.30 0.001 0.30 0.00101 0 0.002 0 0.00201 0.30)} \
     {Xs1 y0 yn0 y1 yn1 vdd 0 flsl_inv_1} \
-    {Xl1_1 lo y1 hi yn1 ly1_1 lyn1_1 vdd 0 flsl_nor2_1} \
-    {Xl1_2 lo y1 hi yn1 ly1_2 lyn1_2 vdd 0 flsl_nor2_1} \
+    {Xl1_1 y1 hi lo yn1 lo hi ly1_1 lyn1_1 vdd 0 flsl_aoi21_1} \
+    {Xl1_2 y1 hi lo yn1 lo hi ly1_2 lyn1_2 vdd 0 flsl_aoi21_1} \
     {Xs2 y1 yn1 y2 yn2 vdd 0 flsl_inv_1} \
-    {Xl2_1 lo y2 hi yn2 ly2_1 lyn2_1 vdd 0 flsl_nor2_1} \
-    {Xl2_2 lo y2 hi yn2 ly2_2 lyn2_2 vdd 0 flsl_nor2_1} \
+    {Xl2_1 y2 hi lo yn2 lo hi ly2_1 lyn2_1 vdd 0 flsl_aoi21_1} \
+    {Xl2_2 y2 hi lo yn2 lo hi ly2_2 lyn2_2 vdd 0 flsl_aoi21_1} \
     {.measure tran dy2_1 trig v(y1) val=0.15 td=0.001 cross=1 targ v(y2) val=0.15 td=0.001 cross=1} \
     {.measure tran level_y4_2 find v(y4) at=0.003} \
     {tran 1e-05 0.003 0 1e-05}]
@@ -593,12 +593,13 @@ test chainbench-10.10 {chain that never settles} -body {
 # A known miss is listed but not run unless asked for with -constraints knownMiss.
 testConstraint knownMiss [expr {"knownMiss" in [tcltest::configure -constraints]}]
 
-# At the sizes that the study chose, the chain operating points of the study
-# put every cell's chain out of regeneration at ss, 0.27 V and -40 C:
+# At the map's point with 0.30 um footers, one step narrower than the chosen
+# ones, the chain operating points of the study put every cell's chain out of
+# regeneration at ss, 0.27 V and -40 C:
 # flsl_inv_1 and flsl_nor2_1 collapse, and the other three leave no solved
-# operating point (doc/sizing.rst, Operating range); the committed start
-# sizes collapse already at T_lim. The transient chain runs below have not
-# been run; they are the -40 C runs of the chain bench, listed as misses.
+# operating point (doc/sizing.rst, Operating range). The transient chain
+# runs below have not been run; they are the -40 C runs of the chain bench,
+# listed as misses.
 foreach {number cell} {1 flsl_inv_1 2 flsl_nand2_1 3 flsl_nor2_1 4 flsl_aoi21_1 5 flsl_oai21_1} {
     test chainbench-11.$number "$cell chain regenerates at ss, 0.27 V and -40 C" -constraints knownMiss -body {
         set figures [chainbench::run [dict create cell $cell netlist $extracted process ss vdd 0.27 temp -40 \

@@ -2,6 +2,8 @@ package require tcltest
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+# The generator tests hold their expected values at the start sizes.
+set ::env(FLSL_SIZING) [file join $root tests cases start_sizes.tcl]
 source [file join $root scripts circuit.tcl]
 set cases [file join $root tests cases circuit]
 
@@ -306,4 +308,5 @@ test circuit-5.2 {aoi21 ports} -body {
     circuit::ports [read_case aoi21]
 } -result {A1 A2 B1 A1_N A2_N B1_N Y Y_N VDD VSS}
 
+unset ::env(FLSL_SIZING)
 cleanupTests

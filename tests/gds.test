@@ -160,7 +160,7 @@ for s in list(c.shapes(m1).each()):
         s.box = db.Box(b.left, b.bottom - 5, b.right, b.top - 5)
 }
     gdscheck [file join $scratch double_rail.gds]
-} -match glob -result {1 {*VSS rail does not cover 0..6.24 by 7.340..7.780}}
+} -match glob -result {1 {*VSS rail does not cover 0..10.56 by 7.340..7.780}}
 
 test gds-2.3 {Metal1 one grid step above the upper VSS rail} -body {
     mutate $double [file join $scratch double_above.gds] {
@@ -177,7 +177,7 @@ for s in list(c.shapes(nw).each()):
     s.box = db.Box(b.left, b.bottom, b.right, b.top - 5)
 }
     gdscheck [file join $scratch double_nwell_short.gds]
-} -match glob -result {1 {*NWell does not cover -0.24..6.48 by 1.75..5.81}}
+} -match glob -result {1 {*NWell does not cover -0.24..10.8 by 1.75..5.81}}
 
 test gds-2.5 {NWell top one grid step past 5.81} -body {
     mutate $double [file join $scratch double_nwell_long.gds] {
@@ -197,7 +197,7 @@ for s in list(c.shapes(l.layer(14, 0)).each()):
         s.box = db.Box(b.left, b.bottom + 5, b.right, b.top)
 }
     gdscheck [file join $scratch double_psd_pmos.gds]
-} -match glob -result {1 {*double_psd_pmos.gds: pSD does not cover -0.07..6.31 by 3.96..5.80}}
+} -match glob -result {1 {*double_psd_pmos.gds: pSD does not cover -0.07..10.63 by 3.96..5.80}}
 
 test gds-2.7 {upper tap pSD band ending one grid step below 7.74} -body {
     mutate $double [file join $scratch double_psd_tap.gds] {
@@ -207,7 +207,7 @@ for s in list(c.shapes(l.layer(14, 0)).each()):
         s.box = db.Box(b.left, b.bottom, b.right, b.top - 5)
 }
     gdscheck [file join $scratch double_psd_tap.gds]
-} -match glob -result {1 {*double_psd_tap.gds: pSD does not cover -0.07..6.31 by 7.38..7.74}}
+} -match glob -result {1 {*double_psd_tap.gds: pSD does not cover -0.07..10.63 by 7.38..7.74}}
 
 test gds-2.8 {upper tap pSD band overhang one grid step short} -body {
     mutate $double [file join $scratch double_psd_overhang.gds] {
@@ -217,7 +217,7 @@ for s in list(c.shapes(l.layer(14, 0)).each()):
         s.box = db.Box(b.left, b.bottom, b.right - 5, b.top)
 }
     gdscheck [file join $scratch double_psd_overhang.gds]
-} -match glob -result {1 {*double_psd_overhang.gds: pSD does not cover -0.07..6.31 by 7.38..7.74}}
+} -match glob -result {1 {*double_psd_overhang.gds: pSD does not cover -0.07..10.63 by 7.38..7.74}}
 
 test gds-2.9 {upper tie Activ ending one grid step low} -body {
     mutate $double [file join $scratch double_tie.gds] {
@@ -226,7 +226,7 @@ c.shapes(l.layer(1, 0)).clear()
 c.shapes(l.layer(1, 0)).insert(activ)
 }
     gdscheck [file join $scratch double_tie.gds]
-} -match glob -result {1 {*double_tie.gds: tie Activ does not cover 0..6.24 by 7.410..7.710}}
+} -match glob -result {1 {*double_tie.gds: tie Activ does not cover 0..10.56 by 7.410..7.710}}
 
 test gds-2.10 {middle tie Activ one grid step low away from the gap} -body {
     mutate $double [file join $scratch double_middle_tie.gds] {
@@ -314,13 +314,13 @@ c.shapes(l.layer(1, 0)).insert(activ)
 *double_piece.gds: middle tie piece 2.010..2.050 has no tie contact}}
 
 test gds-2.20 {gaps at the first and last contact positions} -body {
-    with_gaps [file join $scratch double_ends.gds] {240 6000}
+    with_gaps [file join $scratch double_ends.gds] {240 10320}
     gdscheck [file join $scratch double_ends.gds]
 } -match glob -result {1 {*double_ends.gds: gap at the first tie contact position (0.24, 3.78)
-*double_ends.gds: gap at the last tie contact position (6.00, 3.78)}}
+*double_ends.gds: gap at the last tie contact position (10.32, 3.78)}}
 
 test gds-2.21 {gaps at the second and last but one contact positions} -body {
-    with_gaps [file join $scratch double_inner.gds] {720 5520}
+    with_gaps [file join $scratch double_inner.gds] {720 9840}
     gdscheck [file join $scratch double_inner.gds]
 } -result {0 {gdscheck: 1 cells match the row template}}
 

@@ -2,6 +2,8 @@ package require tcltest 2.5
 namespace import -force ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+# The generator tests hold their expected values at the start sizes.
+set ::env(FLSL_SIZING) [file join $root tests cases start_sizes.tcl]
 source [file join $root layout flsl.tcl]
 source [file join $root scripts lefcheck.tcl]
 
@@ -143,13 +145,20 @@ test lef-1.1 {pin access of the committed cell LEFs} -body {
     set problems
 } -result {}
 
-test lef-1.2 {macro size is the generator width by the row height} -body {
+# The committed LEF against the generator at the committed sizes.
+test lef-1.2 {macro size is the generator width by the row height} -setup {
+    set saved $::env(FLSL_SIZING)
+    unset ::env(FLSL_SIZING)
+} -body {
     lmap cell $lef_test::cells {
         set width [source [file join $root layout $cell.tcl]]
         lassign [dict get [lef_test::macro $cell] size] x y
         list $cell [expr {abs($x - $width) < 1e-6 && abs($y - $template::row_height) < 1e-6}] [format %.3f $x]
     }
-} -result {{flsl_inv_1 1 6.240} {flsl_nand2_1 1 9.120} {flsl_nor2_1 1 9.600}}
+} -cleanup {
+    set ::env(FLSL_SIZING) $saved
+    uplevel #0 [list source $saved]
+} -result {{flsl_inv_1 1 10.560} {flsl_nand2_1 1 13.920} {flsl_nor2_1 1 14.400}}
 
 test lef-1.3 {site and class} -body {
     lmap cell $lef_test::cells {
@@ -327,4 +336,5 @@ test lef-3.5 {one argument} -body {
     lef_test::clean [lef_test::case gatpoly.lef]
 } -result {2 {usage: tclsh scripts/lefclean.tcl IN.lef OUT.lef}}
 
+unset ::env(FLSL_SIZING)
 cleanupTests

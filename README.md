@@ -56,12 +56,12 @@ Nothing under `build/` is committed.
 
 ## Cells
 
-| cell | Y | Y_N | devices | rows |
-|---|---|---|---|---|
-| flsl_inv_1 | !A | !A_N | 8 | 1 |
-| flsl_nand2_1 | !(A & B) | !(A_N \| B_N) | 16 | 1 |
-| flsl_nor2_1 | !(A \| B) | !(A_N & B_N) | 16 | 1 |
-| flsl_aoi21_1 | !((A1 & A2) \| B1) | !((A1_N \| A2_N) & B1_N) | 24 | 2 |
-| flsl_oai21_1 | !((A1 \| A2) & B1) | !((A1_N & A2_N) \| B1_N) | 24 | 2 |
+| cell | Y | Y_N | devices | rows | area (um2) |
+|---|---|---|---|---|---|
+| flsl_inv_1 | !A | !A_N | 8 | 1 | 39.92 |
+| flsl_nand2_1 | !(A & B) | !(A_N \| B_N) | 16 | 1 | 52.62 |
+| flsl_nor2_1 | !(A \| B) | !(A_N & B_N) | 16 | 1 | 54.43 |
+| flsl_aoi21_1 | !((A1 & A2) \| B1) | !((A1_N \| A2_N) & B1_N) | 24 | 2 | 123.38 |
+| flsl_oai21_1 | !((A1 \| A2) & B1) | !((A1_N & A2_N) \| B1_N) | 24 | 2 | 123.38 |
 
-The two three-input cells are double-height on FLSLDoubleSite (0.48 x 7.56 um, VSS on both outer rails), with the true-input devices in the lower row and the complement-input devices in the upper row. Their areas are given in `doc/cells.rst`.
+The cells are drawn at the sizes that the sizing study chose for V_opt = 0.30 V (headers 0.30/0.50 um, footers 0.60/0.13 um, functional devices 0.15/0.13 um; `doc/sizing.rst`), and sign-off runs them at tt 0.30 V 25 C and ss 0.27 V 0 C. The two three-input cells are double-height on FLSLDoubleSite (0.48 x 7.56 um, VSS on both outer rails), with the true-input devices in the lower row and the complement-input devices in the upper row. Their areas are given in `doc/cells.rst`.
