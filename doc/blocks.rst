@@ -29,7 +29,7 @@ flsl_oai21_1       FLSL OR-AND-invert ``~((A1 | A2) & B1)``, double-height  2   
 sg13g2_inv_1       kit clock inverter, in the netlist                       1        clk_inv0
 sg13g2_inv_2       kit clock inverter, in the netlist                       1        clk_inv1
 sg13g2_buf_4       kit buffer, added by CTS                                 3
-sg13g2_fill_1, _2  kit fill                                                 17, 430
+sg13g2_fill_1, _2  kit fill                                                 16, 599
 =================  =======================================================  =======  ======================
 
 =========  =========  ==========================
@@ -49,31 +49,33 @@ every ``flsl_`` master that the netlist uses, and ``make block`` depends on ever
 Double-height cells
 -------------------
 
-flsl_aoi21_1 and flsl_oai21_1 are 10.08 um wide on FLSLDoubleSite (0.48 x 7.56 um). VSS runs on
+flsl_aoi21_1 and flsl_oai21_1 are 16.32 um wide on FLSLDoubleSite (0.48 x 7.56 um). VSS runs on
 both outer rails and VDD on the middle rail at y = 3.78 um. The lower row holds every device that
 a true input gates and the upper row every device that a complement gates, so no input crosses
 the middle rail. Only the four local nets that join the rows (N_HD, N_LD, N_HI and N_LI) cross
-it, in GatPoly through gaps in the middle NWell tie. In both cells as drawn these crossings are
-centred at 1.005, 4.845, 5.235 and 9.075 um from the left edge.
+it, in GatPoly through gaps in the middle NWell tie. In both cells as now drawn these crossings
+are centred at 1.005, 7.725, 8.115 and 15.315 um from the left edge, as read from the GatPoly of
+the built GDS where it crosses y = 3.78 um.
 
 When a master of the netlist uses a site other than CoreSite, ``flow/pnr.tcl`` passes that site
 to ``initialize_floorplan`` with ``-additional_sites``. OpenROAD then starts a double row on every
 R0 row of CoreSite and alternates R0 and MX, so both outer rails of a double row are VSS. The
-celltest core holds 14 CoreSite rows and 7 FLSLDoubleSite rows.
+celltest core holds 16 CoreSite rows and 8 FLSLDoubleSite rows.
 
 Where a Metal4 strap crosses a middle VDD rail, pdngen places a Via1 array on a Metal2 pad
 without regard to the cell's OBS (Design review, finding 15). The crossings are in GatPoly and
 the cells hold no Metal2, so the pad has nothing to short. Only routed LVS would find such a
 short, and only where a cell sits under a strap. Two instances are therefore given fixed places
 through ``fixed_placements`` in ``blocks/celltest/config.tcl``, both mirrored (MY) on R0 double
-rows. x_aoi1 is placed so that the VDD strap at x = 20.28 um covers two of its crossings. y_oai1
-lies across the VSS strap at x = 30.28 um, between its crossings at 29.235 and 33.075 um, so none
-of its crossings is covered. The placer put x_aoi0 and y_oai0 on MX double rows.
+rows. x_aoi1 is placed so that the VDD strap at x = 20.28 um covers two of its crossings, which
+lie under the Metal2 pad of the strap's Via1 array in the block's GDS. y_oai1 lies across the VSS
+strap at x = 30.28 um, between its crossings at 25.005 and 32.205 um, so none of its crossings is
+covered. The placer put x_aoi0 and y_oai0 on MX double rows.
 
 ========  ============  ===========  ===============================
 Instance  Corner (um)   Orientation  Crossings under a Metal4 strap
 ========  ============  ===========  ===============================
-x_aoi1    15.36, 22.68  MY           4.845 and 5.235 (VDD)
+x_aoi1    12.00, 22.68  MY           7.725 and 8.115 (VDD)
 y_oai1    24.00, 37.80  MY           none
 ========  ============  ===========  ===============================
 
@@ -132,20 +134,20 @@ A second run of the script on four cores wrote the same DEF as the run on two co
 Results
 -------
 
-The figures are from one ``make -j4 all`` of commit 71116dd, which routed the block on the two
-cores that ``config.tcl`` sets. They are the ``figure:`` lines and the router's report in
-``pnr.log``.
+The figures are from one ``make -j8 all`` on a clean clone of commit df34761, which routed the
+block on the two cores that ``config.tcl`` sets. They are the ``figure:`` lines and the router's
+report in ``pnr.log``.
 
 ============================  ==================================================
 Figure                        Value
 ============================  ==================================================
-Core                          47.52 x 52.92 um (2514.76 um2)
-Rows                          14 of CoreSite, 7 of FLSLDoubleSite
-Die                           58.08 x 68.04 um (3951.76 um2)
-Instances                     23 logic and clock cells, 447 fill
-Wire length                   1099 um (510 um Metal2, 589 um Metal3), 215 vias
+Core                          57.12 x 60.48 um (3454.62 um2)
+Rows                          16 of CoreSite, 8 of FLSLDoubleSite
+Die                           67.68 x 75.60 um (5116.61 um2)
+Instances                     23 logic and clock cells, 615 fill
+Wire length                   1313 um (653 um Metal2, 659 um Metal3), 202 vias
 Detailed routing violations   0
-Run time of ``flow/pnr.tcl``  14.6 s on 2 cores
+Run time of ``flow/pnr.tcl``  8.3 s on 2 cores
 ============================  ==================================================
 
 The same run printed these crossings. The y is the middle VDD rail of each instance.
@@ -153,22 +155,22 @@ The same run printed these crossings. The y is the middle VDD rail of each insta
 ========  ===========  ======  =====  ==============
 Instance  Offset (um)  x (um)  y      Under
 ========  ===========  ======  =====  ==============
-x_aoi1    1.005        24.435  26.46  no strap
-x_aoi1    4.845        20.595  26.46  Metal4 VDD
-x_aoi1    5.235        20.205  26.46  Metal4 VDD
-x_aoi1    9.075        16.365  26.46  no strap
-y_oai1    1.005        33.075  41.58  no strap
-y_oai1    4.845        29.235  41.58  no strap
-y_oai1    5.235        28.845  41.58  no strap
-y_oai1    9.075        25.005  41.58  no strap
+x_aoi1    1.005        27.315  26.46  no strap
+x_aoi1    7.725        20.595  26.46  Metal4 VDD
+x_aoi1    8.115        20.205  26.46  Metal4 VDD
+x_aoi1    15.315       13.005  26.46  no strap
+y_oai1    1.005        39.315  41.58  no strap
+y_oai1    7.725        32.595  41.58  no strap
+y_oai1    8.115        32.205  41.58  no strap
+y_oai1    15.315       25.005  41.58  no strap
 ========  ===========  ======  =====  ==============
 
 The routed check of ``signoff run signoff/flsl.toml`` judges that the block uses every row cell
 as now drawn and that it passes DRC and LVS. It does not check the block's timing, antennas or
 density. On the build above, ``signoff run signoff/flsl.toml --only routed`` found all five FLSL
-cells as now drawn, 420 matching devices in LVS and no violation in the kit's KLayout deck::
+cells as now drawn, 470 matching devices in LVS and no violation in the kit's KLayout deck::
 
-    PASS  routed       7 of 7 items passed, 14 s
+    PASS  routed       7 of 7 items passed, 10 s
     SIGNOFF PARTIAL flsl (not signed off): 1 passed; not run: lock, drc, abutment, lvs, pex, lef, original, logic, liberty, arcs, spec, rebuilt, goals, faults
 
 The flow draws no density fill, so the kit's global density rules (M1.j to M5.j, TM1.c, TM2.c,

@@ -7,8 +7,8 @@ across the whole design with short ngspice, Yosys and OpenROAD probes on schemat
 start widths (W_NL = W_PL = 0.15 um, W_NH = W_PF = 0.30 um, L = 0.13 um). The plan was changed as
 each fix below says.
 
-A second set of cases came later from reading the plan and the specification. No simulation was run
-for them.
+A second set of cases came later. Findings 1 to 6 come from reading the plan and the specification,
+with no simulation, and finding 7 from chain runs on the extracted netlists.
 
 After the first three cells were drawn, the plan was changed to allow Metal2 links in single-height
 cells, so that flsl_aoi21_1 and flsl_oai21_1 could be drawn. That change was reviewed again with
@@ -189,6 +189,11 @@ Later cases
        few random cycles. Coverage is checked in Icarus, and the budget comes from measured points
        per cycle.
      - Not built yet. The rule is recorded on the pending list.
+   * - 7. T_min assumes ideal held inputs
+     - flsl_aoi21_1 and flsl_oai21_1 chains with cell-driven held inputs fail at ss, -10 C and 85 C.
+     - Moderate
+     - Stated in Sizing, section Operating range.
+     - None: no bench drives held inputs from cells.
 
 Three-input cells
 -----------------

@@ -372,11 +372,16 @@ was not run. Both are on ``signoff/pending`` (gulls:study:map).
 Operating range
 ---------------
 
-At the chosen sizes the library regenerates at ss and 0.27 V from T_min = -10 C upward, with
-every cell in its weakest input state and fanout 3 (the T_min job of the point); at -15 C a
-chain fails. At -40 C the chain operating points were solved at the map's point with 0.30 um
-footers, one step narrower: those of flsl_inv_1 and flsl_nor2_1 collapse (low and high level on
-the wrong sides of VDD/2) and those of the other three cells are left unsolved.
+At the chosen sizes T_min is -10 C at ss and 0.27 V. The T_min job of the point found the chains of
+all five cells regenerating at 0 C and -10 C, every cell in its weakest input state and at fanout
+3, and a chain failing at -15 C. In these chains, as in the chain bench, ideal sources drive the
+held inputs of every stage. Chains of flsl_aoi21_1 and flsl_oai21_1 whose held inputs are driven by
+cells of the library instead, as in a block, fail at ss and -10 C, at 0.27 V and at 0.30 V, and
+they fail at ss, 0.27 V and 85 C. The range down to -10 C therefore holds only with held inputs on
+ideal sources. Once a point regenerates at T_lim the T_min job runs no warmer temperature, so at ss
+the range is stated up to 0 C only. At -40 C the chain operating points were solved at the map's
+point with 0.30 um footers, one step narrower: those of flsl_inv_1 and flsl_nor2_1 collapse (low
+and high level on the wrong sides of VDD/2) and those of the other three cells are left unsolved.
 Those five -40 C runs of the chain bench are tests chainbench-11.1 to 11.5, listed as misses; the
 transient runs themselves have not been made.
 
@@ -407,13 +412,15 @@ footers) their run was stopped unfinished, and they were not added before the re
 ``command = "tclsh bench/chain.tcl CELL"`` and all five cells listed a cell, and four ``[[spec]]``
 rows a bench.
 
-The logic check drives every input at the worst settled chain levels of the library at either
-corner, 0.27 and 0.95 of VDD (0.263 of flsl_aoi21_1 and 0.956 of flsl_oai21_1 at ss in the table
-above, rounded outward), and requires each output within the regeneration limit, 0.30 and 0.70 of
-VDD. ``signoff run signoff/flsl.toml --only logic`` passed all 21 items with these levels at the
-chosen sizes, and also with the cells at the start sizes. Outputs
-with their own chain's levels as bounds do not hold: driven on all inputs at 0.27 of VDD, the low
-outputs of flsl_aoi21_1 and flsl_oai21_1 settle at 0.27 to 0.29 of VDD at ss, above their chains'
-0.263, because the chain bench holds the side inputs of a stage at the rails while the logic check
-drives them at the chain's levels. A vector lasts 100 ms: with 1 ms and 20 ms the slow outputs at
-ss had not settled.
+The logic check drives every input at 0.27 and 0.95 of VDD. These are the worst settled chain
+levels of the library at either corner at the map's point of the table above, with 0.30 um footers
+(0.263 of flsl_aoi21_1 and 0.956 of flsl_oai21_1 at ss, rounded outward). The chains at the chosen
+sizes, with 0.60 um footers, settle lower at ss: the high level of flsl_nand2_1, flsl_nor2_1,
+flsl_aoi21_1 and flsl_oai21_1 lies below 0.95 of VDD, so these input levels are not the library's
+worst. The check requires each output within the regeneration limit, 0.30 and 0.70 of VDD.
+``signoff run signoff/flsl.toml --only logic`` passed all 21 items with these levels at the chosen
+sizes, and also with the cells at the start sizes. Outputs with their own chain's levels as bounds
+do not hold: driven on all inputs at 0.27 of VDD, the low outputs of flsl_aoi21_1 and flsl_oai21_1
+settle at 0.27 to 0.29 of VDD at ss, above their chains' 0.263, because the chain bench holds the
+side inputs of a stage at the rails while the logic check drives them at the chain's levels. A
+vector lasts 100 ms: with 1 ms and 20 ms the slow outputs at ss had not settled.
